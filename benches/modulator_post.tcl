@@ -1,41 +1,34 @@
 #!/usr/bin/env tclsh
-# Figures of a conversion run from wave.txt in $SIGNOFF_DIR (or the folder given).
+# Figures of a conversion run from run.txt and wave.txt in $SIGNOFF_DIR (or the folder given).
 set root [file dirname [file dirname [file normalize [info script]]]]
 foreach script {weighted_mean.tcl wakeup.tcl waveform.tcl} {
     source [file join $root scripts $script]
 }
 
-proc deck_param {deck name} {
-    set channel [open $deck r]
-    set text [read $channel]
-    close $channel
-    if {![regexp -line "^\\.param\\s+.*\\m$name\\s*=\\s*(\[-+0-9.eE\]+)" $text -> value]} {
-        error "$deck sets no .param $name"
-    }
-    return $value
-}
-
 set mode [lindex $argv 0]
 set folder [expr {[llength $argv] > 1 ? [lindex $argv 1] : $env(SIGNOFF_DIR)}]
-set deck [lindex [glob -directory $folder *.sp] 0]
-set ten [deck_param $deck ten]
-set cycles [deck_param $deck cycles]
-set period 7.8125e-6
-set first_edge [expr {$ten + $period / 2}]
+array set run [::lisdra::read_figures [file join $folder run.txt] \
+    {tclk ten cycles vin_fs window_start vddh vdd}]
+set cycles [expr {int($run(cycles))}]
+set first_edge [expr {$run(ten) + $run(tclk) / 2}]
 
-lassign [::lisdra::read_wrdata [file join $folder wave.txt] 7] times columns
-lassign $columns dout vboost x1p x1n x2p x2n vinv
-set edges [::lisdra::edge_times $first_edge $period $cycles]
+lassign [::lisdra::read_wrdata [file join $folder wave.txt] 9] times columns
+lassign $columns dout vboost x1p x1n x2p x2n vinv vdda isup
+set edges [::lisdra::edge_times $first_edge $run(tclk) $cycles]
 
-# BOOSTER AND COMMON MODE PER CYCLE
+# PER CYCLE
 set boost_samples [::lisdra::sample_at $times $vboost $edges]
+array set samples {}
+foreach name {x1p x1n x2p x2n vinv vdda} {
+    set samples($name) [::lisdra::sample_at $times [set $name] $edges]
+}
 set cm_errors {}
-foreach a [::lisdra::sample_at $times $x1p $edges] b [::lisdra::sample_at $times $x1n $edges] \
-        c [::lisdra::sample_at $times $x2p $edges] d [::lisdra::sample_at $times $x2n $edges] \
-        bias [::lisdra::sample_at $times $vinv $edges] {
+foreach a $samples(x1p) b $samples(x1n) c $samples(x2p) d $samples(x2n) bias $samples(vinv) {
     lappend cm_errors [list [expr {($a + $b) / 2 - $bias}] [expr {($c + $d) / 2 - $bias}]]
 }
 puts "vboost_final = [format %.4f [lindex $boost_samples end]]"
+puts "vdda_final = [format %.4f [lindex $samples(vdda) end]]"
+puts "vinv_final = [format %.4f [lindex $samples(vinv) end]]"
 puts "int1_cm_mv = [format %.2f [expr {1000 * [lindex $cm_errors end 0]}]]"
 puts "int2_cm_mv = [format %.2f [expr {1000 * [lindex $cm_errors end 1]}]]"
 
@@ -48,27 +41,27 @@ switch -exact -- $mode {
         }
         # the same count with the samples taken half a cycle earlier
         set early [::lisdra::sample_at $times $vboost \
-            [::lisdra::edge_times [expr {$first_edge - $period / 2}] $period $cycles]]
+            [::lisdra::edge_times [expr {$first_edge - $run(tclk) / 2}] $run(tclk) $cycles]]
         puts "wakeup_half_cycle_shift = [::lisdra::wakeup_cycles $early $cm_errors]"
         puts "cycles = $wake"
     }
     dc {
-        set vin_fs [deck_param $deck vin_fs]
-        set start [deck_param $deck window_start]
-        set bits [::lisdra::to_bits [::lisdra::sample_at $times $dout $edges] $env(SIGNOFF_VDDH)]
+        set start [expr {int($run(window_start))}]
+        set bits [::lisdra::to_bits [::lisdra::sample_at $times $dout $edges] $run(vddh)]
         set mean [::lisdra::tri_mean $bits $start]
         set peaks {0 0}
-        foreach a [lrange [::lisdra::sample_at $times $x1p $edges] $start end] \
-                b [lrange [::lisdra::sample_at $times $x1n $edges] $start end] \
-                c [lrange [::lisdra::sample_at $times $x2p $edges] $start end] \
-                d [lrange [::lisdra::sample_at $times $x2n $edges] $start end] {
+        foreach a [lrange $samples(x1p) $start end] b [lrange $samples(x1n) $start end] \
+                c [lrange $samples(x2p) $start end] d [lrange $samples(x2n) $start end] {
             lset peaks 0 [expr {max([lindex $peaks 0], abs($a - $b) / 2)}]
             lset peaks 1 [expr {max([lindex $peaks 1], abs($c - $d) / 2)}]
         }
+        set window_from [lindex $edges $start]
+        set supply_na [expr {-1e9 * [::lisdra::mean_between $times $isup $window_from [lindex $edges end]]}]
         puts "int1_peak_mv = [format %.1f [expr {1000 * [lindex $peaks 0]}]]"
         puts "int2_peak_mv = [format %.1f [expr {1000 * [lindex $peaks 1]}]]"
+        puts "vdd_current_na = [format %.1f $supply_na]"
         puts "weighted_mean = [format %.5f $mean]"
-        puts "error_pct = [format %.4f [expr {100.0 * abs($mean - $vin_fs)}]]"
+        puts "error_pct = [format %.4f [expr {100.0 * abs($mean - $run(vin_fs))}]]"
     }
     default {
         error "mode must be wakeup or dc, got '$mode'"

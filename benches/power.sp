@@ -1,6 +1,5 @@
 Lisdra power: both rails converting after wake-up
 .param vin_fs=0.5 ten=1e-6 supply_t0={vdd} tramp=1e-9 en_t0=0 cycles=40
-.include $ROOT/cells/lisdra.spice
 .csparam cycles_c = {cycles}
 .include $ROOT/benches/modulator.inc
 .include $ROOT/benches/trim_search.inc

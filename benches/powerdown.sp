@@ -1,6 +1,5 @@
 Lisdra powerdown: EN low, clock stopped at each level, TRIM 0000 and 1111
 .param vin_fs=0 ten=1 supply_t0={vdd} tramp=1e-9 en_t0=0
-.include $ROOT/cells/lisdra.spice
 .include $ROOT/benches/modulator.inc
 .include $ROOT/benches/trim_search.inc
 .save i(vsup) i(vhost)

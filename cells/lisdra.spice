@@ -7,22 +7,31 @@ xreplica VDDR IMON VSS replica
 xbias VDDA VSS VINV bias
 
 * CLOCKS
-xclk CLK P1 P1N P1E P1EN P2 P2N P2E P2EN STROBE VDDD VSS clock_gen
-xboost P1 P1N P1E P1EN P2 P2N P2E P2EN P1X P1EX P2X P2EX VBOOST VDDD VSS booster
+xclock CLK P1 P2 P1E P2E STROBE VDDD VSS clock_gen
+xbooster P1 P2 P1E P2E P1B P2B P1EB P2EB VBOOST VDDD VSS booster
 
 * LOOP
-xint1 VINP VINN VFBP VFBN X1P X1N VINV VDDA VSS P1X P1N P1EX P1EN P2X P2N P2EX P2EN int1
-xint2 X1N X1P VFBP VFBN X2P X2N VINV VDDA VSS P1X P1N P1EX P1EN P2X P2N P2EX P2EN int2
-xcomp X2P X2N STROBE Q QN VDDD VSS comparator
+* INT2 inverts both paths, so its positive input takes X1P.
+xint1 VINP VINN VFBP VFBN X1P X1N VINV VDDA VSS P1B P2B P1EB P2EB int1
+xint2 X1P X1N VFBP VFBN X2P X2N VINV VDDA VSS P1B P2B P1EB P2EB int2
+xcomparator X2P X2N STROBE Q QN VDDD VSS comparator
 xdac Q QN VFBP VFBN VREFP VREFN VDDD VSS dac
-xshift Q QN EN DOUT VDDD VDDH VSS level_shifter
+xshifter Q QN EN DOUT VDDD VDDH VSS level_shifter
 
 * WIRE LOAD ESTIMATES
 cw_x1p X1P VSS 5f
 cw_x1n X1N VSS 5f
-cw_x2p X2P VSS 3f
-cw_x2n X2N VSS 3f
+cw_x2p X2P VSS 5f
+cw_x2n X2N VSS 5f
 cw_vfbp VFBP VSS 10f
 cw_vfbn VFBN VSS 10f
 cw_vinv VINV VSS 10f
+cw_vdda VDDA VSS 20f
+cw_p1b P1B VSS 10f
+cw_p2b P2B VSS 10f
+cw_p1eb P1EB VSS 10f
+cw_p2eb P2EB VSS 10f
+cw_strobe STROBE VSS 5f
+cw_q Q VSS 5f
+cw_qn QN VSS 5f
 .ends lisdra

@@ -1,5 +1,6 @@
 # Wake-up count from per-cycle samples of the booster and the integrators' common mode.
 namespace eval ::lisdra {}
+source [file join [file dirname [file normalize [info script]]] number.tcl]
 
 # The wake-up ends at the first cycle from which every later VBOOST sample stays within
 # band_pct of the mean of the last settle_count samples, and every later common-mode
@@ -14,7 +15,7 @@ proc ::lisdra::wakeup_cycles {vboost cm_errors {band_pct 5.0} {cm_band 0.020} {s
         error "common-mode samples ([llength $cm_errors]) and booster samples ($count) differ in count"
     }
     foreach value [concat $vboost {*}$cm_errors] {
-        if {![string is double -strict $value]} {
+        if {![is_number $value]} {
             error "sample '$value' is not a number"
         }
     }

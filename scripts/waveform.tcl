@@ -1,5 +1,6 @@
 # Reading ngspice wrdata files and sampling them at clock edges.
 namespace eval ::lisdra {}
+source [file join [file dirname [file normalize [info script]]] number.tcl]
 
 # Returns the list of times and the list of value columns. wrdata writes
 # "time value" pairs for every vector, so only the first time column is kept.
@@ -17,7 +18,7 @@ proc ::lisdra::read_wrdata {path count} {
             error "$path line $line_number: [llength $fields] fields, expected [expr {2 * $count}]"
         }
         foreach field $fields {
-            if {![string is double -strict $field]} {
+            if {![is_number $field]} {
                 close $channel
                 error "$path line $line_number: '$field' is not a number"
             }
@@ -55,7 +56,7 @@ proc ::lisdra::sample_at {times values sample_times} {
         if {$t1 == $t0} {
             lappend result $v1
         } else {
-            lappend result [expr {$v0 + ($v1 - $v0) * ($when - $t0) / ($t1 - $t0)}]
+            lappend result [expr {$v0 + double($v1 - $v0) * ($when - $t0) / ($t1 - $t0)}]
         }
     }
     return $result
@@ -73,4 +74,45 @@ proc ::lisdra::edge_times {first_edge period count {lead 50e-9}} {
 # Logic levels from voltages, against half of the rail.
 proc ::lisdra::to_bits {voltages rail} {
     lmap value $voltages {expr {$value > $rail / 2.0 ? 1 : 0}}
+}
+
+# Time average of a column between two times, trapezoidal, the ends interpolated.
+proc ::lisdra::mean_between {times values from to} {
+    if {!($to > $from)} {
+        error "the window must end after it starts, got $from to $to"
+    }
+    if {$from < [lindex $times 0] || $to > [lindex $times end]} {
+        error "window $from to $to lies outside the waveform"
+    }
+    lassign [sample_at $times $values [list $from $to]] first last
+    set area 0.0
+    set previous_time $from
+    set previous_value $first
+    foreach when $times value $values {
+        if {$when <= $from} { continue }
+        if {$when >= $to} { break }
+        set area [expr {$area + ($when - $previous_time) * ($value + $previous_value) / 2.0}]
+        set previous_time $when
+        set previous_value $value
+    }
+    set area [expr {$area + ($to - $previous_time) * ($last + $previous_value) / 2.0}]
+    return [expr {$area / ($to - $from)}]
+}
+
+# Figures written as "name = value" lines. Every name asked for must be there, as a number.
+proc ::lisdra::read_figures {path names} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set result {}
+    foreach name $names {
+        if {![regexp -line "^\\s*$name\\s*=\\s*(\\S+)\\s*$" $text -> value]} {
+            error "$path gives no $name"
+        }
+        if {![is_number $value]} {
+            error "$path: $name is '$value', not a number"
+        }
+        lappend result $name $value
+    }
+    return $result
 }

@@ -48,6 +48,11 @@ test wakeup-2.2 {a garbled sample fails} -body {
     ::lisdra::wakeup_cycles $bad [settled_cm [llength $bad]]
 } -returnCodes error -match glob -result {sample 'nan?' is not a number}
 
+test wakeup-2.5 {a sample of nan fails} -body {
+    set bad [lreplace $boost 4 4 nan]
+    ::lisdra::wakeup_cycles $bad [settled_cm [llength $bad]]
+} -returnCodes error -match glob -result {sample 'nan' is not a number}
+
 test wakeup-2.3 {sample counts that differ fail} -body {
     ::lisdra::wakeup_cycles $boost [settled_cm 10]
 } -returnCodes error -match glob -result {common-mode samples*}
