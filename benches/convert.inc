@@ -5,7 +5,7 @@
 .save v(dout) v(xdut.vboost) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.vinv) v(xdut.vdda) i(vsup)
 .control
 let tstop = ten_c + (cycles_c + 1) * tclk_c
-tran 20n $&tstop 0 50n
+tran 20n $&tstop 0 50n uic
 wrdata wave.txt v(dout) v(xdut.vboost) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.vinv) v(xdut.vdda) i(vsup)
 echo "tclk = $&tclk_c" > run.txt
 echo "ten = $&ten_c" >> run.txt

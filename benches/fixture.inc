@@ -1,13 +1,12 @@
-* Decks set vin_fs (input, full-scale units), ten (EN rise), supply_t0 and tramp (supply ramp)
-* and en_t0 (EN before ten), and instantiate their own xdut.
+* Decks set vin_fs (input, full-scale units), ten (EN rise), supply_t0 and tramp (supply ramp),
+* and instantiate their own xdut. The trim search alters vsup, ven and vclk and puts them back.
 .param tclk = 7.8125u
 .param vcm = {vdd/2}
 .param vin_diff = {vin_fs*0.4}
 .param i_rep = 160n
 
 * SUPPLIES
-vsup vdd_src 0 pwl(0 {supply_t0} {tramp} {vdd})
-vsearch_vdd vdd_s vdd_src dc 0
+vsup vdd_s 0 pwl(0 {supply_t0} {tramp} {vdd})
 rsup vdd_s vdd 100
 chost_vdd vdd 0 1n
 vhost vddh_s 0 dc {vddh}
@@ -28,8 +27,7 @@ rinn vinn_s vinn 1k
 vclk clk_src 0 pulse(0 {vddh} {ten + tclk/2} 20n 20n {tclk/2 - 20n} {tclk})
 vclkhold clk_s clk_src dc 0
 rclk clk_s clk 1k
-ven en_src 0 pulse(0 {vddh} {ten} 20n 20n 1 2)
-vsearch_en en_s en_src dc 0
+ven en_s 0 pulse(0 {vddh} {ten} 20n 20n 1 2)
 ren en_s en 1k
 
 * TRIM PINS
@@ -46,11 +44,10 @@ rtrim3 trim3_s trim3 1k
 vimon imon 0 dc 0
 cdout dout 0 50f
 
-
 .csparam vddh_c = {vddh}
 .csparam vdd_c = {vdd}
 .csparam supply_t0_c = {supply_t0}
-.csparam en_t0_c = {en_t0}
+.csparam tramp_c = {tramp}
 .csparam i_rep_c = {i_rep}
 .csparam tclk_c = {tclk}
 .csparam ten_c = {ten}

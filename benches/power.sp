@@ -1,5 +1,5 @@
 Lisdra power: both rails converting after wake-up
-.param vin_fs=0.5 ten=1e-6 supply_t0={vdd} tramp=1e-9 en_t0=0 cycles=40
+.param vin_fs=0.5 ten=1e-6 supply_t0={vdd} tramp=1e-9 cycles=40
 .csparam cycles_c = {cycles}
 .include $ROOT/benches/modulator.inc
 .include $ROOT/benches/trim_search.inc
@@ -7,7 +7,7 @@ Lisdra power: both rails converting after wake-up
 .control
 let tstop = ten_c + (cycles_c + 1) * tclk_c
 let tfrom = ten_c + 24 * tclk_c
-tran 20n $&tstop 0 50n
+tran 20n $&tstop 0 50n uic
 meas tran ivdd avg i(vsup) from=$&tfrom to=$&tstop
 meas tran ivddh avg i(vhost) from=$&tfrom to=$&tstop
 let vdd_uw = -ivdd * vdd_c * 1e6

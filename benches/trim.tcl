@@ -14,7 +14,7 @@ set channel [open $deck w]
 puts $channel "Lisdra trim: the tester's search with the clock stopped"
 puts $channel ".include $env(SIGNOFF_HEADER)"
 puts $channel ".include $env(SIGNOFF_NETLIST)"
-puts $channel ".param vin_fs=0 ten=1 supply_t0={vdd} tramp=1e-9 en_t0=0"
+puts $channel ".param vin_fs=0 ten=1 supply_t0=0 tramp=2e-6"
 puts $channel ".include [file join $root benches modulator.inc]"
 puts $channel ".end"
 close $channel
@@ -63,17 +63,25 @@ proc apply_code {code} {
     return $commands
 }
 
+# A short transient from rest stands in for the tester's settling time, because the macro's
+# latches and pump leave the operating point without a solution.
+set settle {"tran 20n 30u 0 500n uic" "meas tran imon avg i(vimon) from=25u to=30u"}
+
 proc read_imon {code} {
-    set reply [ask [concat [apply_code $code] {op {print abs(i(vimon))}}]]
-    return [reading $reply abs\\(i\\(vimon\\)\\)]
+    global settle
+    set reply [ask [concat [apply_code $code] $settle {"print abs(imon)"}]]
+    return [reading $reply abs\\(imon\\)]
 }
 
 set failed [catch {
-    ask [list "alter vsearch_en dc = $env(SIGNOFF_VDDH)"]
+    ask [list "alter @ven\[pulse\] = \[ $env(SIGNOFF_VDDH) $env(SIGNOFF_VDDH) 0 20n 20n 1 2 \]"]
     lassign [::lisdra::trim_search read_imon $target] code current
-    set reply [ask [concat [apply_code $code] {op {print v(xdut.vdda) v(xdut.vddr)}}]]
-    set vdda [reading $reply v\\(xdut.vdda\\)]
-    set vddr [reading $reply v\\(xdut.vddr\\)]
+    set reply [ask [concat [apply_code $code] $settle {
+        "meas tran vdda avg v(xdut.vdda) from=25u to=30u"
+        "meas tran vddr avg v(xdut.vddr) from=25u to=30u"
+        "print vdda vddr"}]]
+    set vdda [reading $reply vdda]
+    set vddr [reading $reply vddr]
 } message]
 catch {puts $tester quit; close $tester}
 close $log

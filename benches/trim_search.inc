@@ -1,53 +1,64 @@
 * Trim search at 0.5 V and 27 C with the clock stopped, as the tester runs it.
+* Every step is a short transient from rest, because the macro's latches and pump leave the
+* operating point without a solution. Loop state is kept in variables, because a new transient
+* hides the vectors of the last one.
+.save i(vimon) v(xdut.vdda) v(xdut.vddr)
 .control
 set corner_temp = $temp
 option temp=27
-alter vsearch_vdd dc = 0.5 - supply_t0_c
-alter vsearch_en dc = vddh_c - en_t0_c
+alter @vsup[pwl] = [ 0 0 2u 0.5 ]
+alter @ven[pulse] = [ $&vddh_c $&vddh_c 0 20n 20n 1 2 ]
+alter @vclk[pulse] = [ 0 0 0 20n 20n 1 2 ]
 
-let best_code = 0
-let best_error = 1
-let code = 0
-while code < 16
-  let bit0 = code - 2*floor(code/2)
-  let bit1 = floor(code/2) - 2*floor(code/4)
-  let bit2 = floor(code/4) - 2*floor(code/8)
-  let bit3 = floor(code/8)
-  alter vtrim0 dc = bit0*vddh_c
-  alter vtrim1 dc = bit1*vddh_c
-  alter vtrim2 dc = bit2*vddh_c
-  alter vtrim3 dc = bit3*vddh_c
-  op
-  let imon = abs(i(vimon))
-  let miss = abs(imon - i_rep_c)
-  if miss < best_error
-    let best_code = code
-    let best_error = miss
+set best_code = 0
+set best_error = 1
+set code = 0
+while $code < 16
+  let level0 = vddh_c * ($code - 2 * floor($code / 2))
+  let level1 = vddh_c * (floor($code / 2) - 2 * floor($code / 4))
+  let level2 = vddh_c * (floor($code / 4) - 2 * floor($code / 8))
+  let level3 = vddh_c * floor($code / 8)
+  alter vtrim0 dc = $&level0
+  alter vtrim1 dc = $&level1
+  alter vtrim2 dc = $&level2
+  alter vtrim3 dc = $&level3
+  tran 20n 30u 0 500n uic
+  meas tran search_imon avg i(vimon) from=25u to=30u
+  let miss = abs(abs(search_imon) - i_rep_c)
+  if miss < $best_error
+    set best_code = $code
+    set best_error = "$&miss"
   end
-  let code = code + 1
+  destroy all
+  let next = $code + 1
+  set code = "$&next"
 end
 
 * KEEP THE NEAREST CODE
-let bit0 = best_code - 2*floor(best_code/2)
-let bit1 = floor(best_code/2) - 2*floor(best_code/4)
-let bit2 = floor(best_code/4) - 2*floor(best_code/8)
-let bit3 = floor(best_code/8)
-alter vtrim0 dc = bit0*vddh_c
-alter vtrim1 dc = bit1*vddh_c
-alter vtrim2 dc = bit2*vddh_c
-alter vtrim3 dc = bit3*vddh_c
-op
-let trim_imon_na = abs(i(vimon))*1e9
-let trim_vdda = v(xdut.vdda)
-let trim_vddr = v(xdut.vddr)
-echo "trim_code = $&best_code"
+let level0 = vddh_c * ($best_code - 2 * floor($best_code / 2))
+let level1 = vddh_c * (floor($best_code / 2) - 2 * floor($best_code / 4))
+let level2 = vddh_c * (floor($best_code / 4) - 2 * floor($best_code / 8))
+let level3 = vddh_c * floor($best_code / 8)
+alter vtrim0 dc = $&level0
+alter vtrim1 dc = $&level1
+alter vtrim2 dc = $&level2
+alter vtrim3 dc = $&level3
+tran 20n 30u 0 500n uic
+meas tran search_imon avg i(vimon) from=25u to=30u
+meas tran search_vdda avg v(xdut.vdda) from=25u to=30u
+meas tran search_vddr avg v(xdut.vddr) from=25u to=30u
+let trim_imon_na = abs(search_imon) * 1e9
+echo "trim_code = $best_code"
 echo "trim_imon_na = $&trim_imon_na"
-echo "trim_vdda = $&trim_vdda"
-echo "trim_vddr = $&trim_vddr"
+echo "trim_vdda = $&search_vdda"
+echo "trim_vddr = $&search_vddr"
 destroy all
 
 * BACK TO THE CORNER
-alter vsearch_vdd dc = 0
-alter vsearch_en dc = 0
+let clock_start = ten_c + tclk_c / 2
+let clock_high = tclk_c / 2 - 20n
+alter @vsup[pwl] = [ 0 $&supply_t0_c $&tramp_c $&vdd_c ]
+alter @ven[pulse] = [ 0 $&vddh_c $&ten_c 20n 20n 1 2 ]
+alter @vclk[pulse] = [ 0 $&vddh_c $&clock_start 20n 20n $&clock_high $&tclk_c ]
 option temp=$corner_temp
 .endc

@@ -1,11 +1,10 @@
-* Inverter trip-point bias, half of one amplifier inverter
+* Trip-point bias from a diode-connected copy of the amplifier inverter
 .subckt bias VDDA VSS VINV
 
 * DIODE-CONNECTED INVERTER
-xn VINV VINV VSS VSS sg13_lv_nmos w=1.8u l=3u ad=0.612p as=0.612p pd=4.28u ps=4.28u
-xp1 VINV VINV VDDA VDDA sg13_lv_pmos w=9u l=0.5u ad=3.06p as=3.06p pd=18.68u ps=18.68u
-xp2 VINV VINV VDDA VDDA sg13_lv_pmos w=9u l=0.5u ad=3.06p as=3.06p pd=18.68u ps=18.68u
+xn VINV VINV VSS VSS sg13_lv_nmos w=1u l=2u ng=2 ad=0.34p as=0.34p pd=2.36u ps=2.36u $ two units, the same geometry as A1
+xp VINV VINV VDDA VDDA sg13_lv_pmos w=20u l=0.3u ng=2 ad=6.8p as=6.8p pd=21.36u ps=21.36u
 
 * DECOUPLING
-xc1 VINV VSS cap_cmim w=26u l=26u $ about 1 pF against switch charge kicks
+xc VINV VSS cap_cmim w=28.2u l=28.2u $ 1.2 pF against the switch kicks from CH and the CMFB
 .ends bias

@@ -1,74 +1,60 @@
 * Two-stage CDS integrator with hold capacitor
-.subckt int1 VINP VINN VFBP VFBN OUTP OUTN VINV VDDA VSS P1X P1N P1EX P1EN P2X P2N P2EX P2EN
+.subckt int1 VINP VINN VFBP VFBN OUTP OUTN VINV VDDA VSS P1B P2B P1EB P2EB
 
 * P SIDE CAPACITORS
-xcsp SAMPLEP X1P cap_cmim w=7.25u l=7.25u $ 80 fF
-xchp Y1P HOLDP cap_cmim w=29.15u l=29.15u $ 1.28 pF
-xctp TRANSBP TRANSAP cap_cmim w=29.15u l=29.15u $ bottom plate on the virtual-ground side
-xcfp OUTP X2P cap_cmim w=29.15u l=29.15u
+* Top plates face the virtual grounds X1 and X2.
+xcsp X1P SAMPLEP cap_cmim w=7.25u l=7.25u $ 80 fF, a1 = Cs/CF = 1/32
+xctp TRANSTOPP TRANSBOTP cap_cmim w=29.15u l=29.15u $ 1.28 pF
+xchp HOLDTOPP Y1P cap_cmim w=29.15u l=29.15u $ 1.28 pF
+xcfp X2P OUTP cap_cmim w=41.26u l=41.26u $ 2.56 pF
 
-* P SIDE SAMPLING SWITCHES
-xninp SAMPLEP P2X VINP VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xpinp SAMPLEP P2N VINP VDDA sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xnfbp SAMPLEP P1X VFBP VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xpfbp SAMPLEP P1N VFBP VDDA sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-
-* P SIDE HOLD SWITCHES
-xnhrp HOLDP P2X VINV VSS sg13_lv_nmos w=1.0u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xphrp HOLDP P2N VINV VDDA sg13_lv_pmos w=1.0u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xnhxp HOLDP P1EX X1P VSS sg13_lv_nmos w=1.0u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xphxp HOLDP P1EN X1P VDDA sg13_lv_pmos w=1.0u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-
-* P SIDE TRANSFER SWITCHES
-xnta1p TRANSAP P2EX X1P VSS sg13_lv_nmos w=1.0u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xpta1p TRANSAP P2EN X1P VDDA sg13_lv_pmos w=1.0u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xntb1p TRANSBP P2X Y1P VSS sg13_lv_nmos w=1.0u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xptb1p TRANSBP P2N Y1P VDDA sg13_lv_pmos w=1.0u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xnta2p TRANSAP P1EX X2P VSS sg13_lv_nmos w=1.0u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xpta2p TRANSAP P1EN X2P VDDA sg13_lv_pmos w=1.0u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xntb2p TRANSBP P1X OUTP VSS sg13_lv_nmos w=1.0u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xptb2p TRANSBP P1N OUTP VDDA sg13_lv_pmos w=1.0u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* P SIDE SWITCHES
+xinp SAMPLEP P2B VINP VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xfbp SAMPLEP P1B VFBP VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xtx1p TRANSTOPP P2EB X1P VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ small, its junction loads X1
+xty1p TRANSBOTP P2B Y1P VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xtx2p TRANSTOPP P1EB X2P VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xtvp TRANSBOTP P1B VINV VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xhvp HOLDTOPP P2EB VINV VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xhx1p HOLDTOPP P1EB X1P VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * N SIDE CAPACITORS
-xcsn SAMPLEN X1N cap_cmim w=7.25u l=7.25u $ 80 fF
-xchn Y1N HOLDN cap_cmim w=29.15u l=29.15u $ 1.28 pF
-xctn TRANSBN TRANSAN cap_cmim w=29.15u l=29.15u $ bottom plate on the virtual-ground side
-xcfn OUTN X2N cap_cmim w=29.15u l=29.15u
+xcsn X1N SAMPLEN cap_cmim w=7.25u l=7.25u
+xctn TRANSTOPN TRANSBOTN cap_cmim w=29.15u l=29.15u
+xchn HOLDTOPN Y1N cap_cmim w=29.15u l=29.15u
+xcfn X2N OUTN cap_cmim w=41.26u l=41.26u
 
-* N SIDE SAMPLING SWITCHES
-xninn SAMPLEN P2X VINN VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xpinn SAMPLEN P2N VINN VDDA sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xnfbn SAMPLEN P1X VFBN VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xpfbn SAMPLEN P1N VFBN VDDA sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-
-* N SIDE HOLD SWITCHES
-xnhrn HOLDN P2X VINV VSS sg13_lv_nmos w=1.0u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xphrn HOLDN P2N VINV VDDA sg13_lv_pmos w=1.0u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xnhxn HOLDN P1EX X1N VSS sg13_lv_nmos w=1.0u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xphxn HOLDN P1EN X1N VDDA sg13_lv_pmos w=1.0u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-
-* N SIDE TRANSFER SWITCHES
-xnta1n TRANSAN P2EX X1N VSS sg13_lv_nmos w=1.0u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xpta1n TRANSAN P2EN X1N VDDA sg13_lv_pmos w=1.0u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xntb1n TRANSBN P2X Y1N VSS sg13_lv_nmos w=1.0u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xptb1n TRANSBN P2N Y1N VDDA sg13_lv_pmos w=1.0u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xnta2n TRANSAN P1EX X2N VSS sg13_lv_nmos w=1.0u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xpta2n TRANSAN P1EN X2N VDDA sg13_lv_pmos w=1.0u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xntb2n TRANSBN P1X OUTN VSS sg13_lv_nmos w=1.0u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xptb2n TRANSBN P1N OUTN VDDA sg13_lv_pmos w=1.0u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* N SIDE SWITCHES
+xinn SAMPLEN P2B VINN VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xfbn SAMPLEN P1B VFBN VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xtx1n TRANSTOPN P2EB X1N VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xty1n TRANSBOTN P2B Y1N VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xtx2n TRANSTOPN P1EB X2N VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xtvn TRANSBOTN P1B VINV VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xhvn HOLDTOPN P2EB VINV VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xhx1n HOLDTOPN P1EB X1N VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * FIRST AMPLIFIER
-xa1a X1P X1N Y1P Y1N VDDA VSS inv_amp
-xa1b X1P X1N Y1P Y1N VDDA VSS inv_amp
-xa1c X1P X1N Y1P Y1N VDDA VSS inv_amp
+xa1 X1P X1N Y1P Y1N VDDA VSS inv_amp units=2 $ about 1 uS a side, settling is not critical here
+
+* NEUTRALIZATION
+* Cross-coupled PMOS with drain and source on the opposite output. Their two overlaps cancel the
+* gate-drain overlap of A1 (PMOS and NMOS), which is never reset and would leak the state.
+xqp Y1N X1P Y1N VDDA sg13_lv_pmos w=10.6u l=0.13u ng=2 ad=1.8p as=1.8p pd=11.3u ps=11.3u $ width trimmed on the operating-point residual
+xqn Y1P X1N Y1P VDDA sg13_lv_pmos w=10.6u l=0.13u ng=2 ad=1.8p as=1.8p pd=11.3u ps=11.3u
 
 * SECOND AMPLIFIER
-xa2a X2P X2N OUTP OUTN VDDA VSS inv_amp
-xa2b X2P X2N OUTP OUTN VDDA VSS inv_amp
-xa2c X2P X2N OUTP OUTN VDDA VSS inv_amp
+xa2 X2P X2N OUTP OUTN VDDA VSS inv_amp units=60 $ settling with CT, CF, C_S2A and its own gates
 
-* COMMON-MODE FEEDBACK
-* Only the output stage needs it. The first stage output sits at its trip point plus the common mode held on CT and CF.
-* Sensing in phase 2 keeps the load off the output while it settles for int2.
-xcm OUTP OUTN X2P X2N VINV P2X P2N P1EX P1EN VSS cmfb
+* GATE LEAKAGE COMPENSATION
+* Edge tunnelling from A2's gates to its drains acts as a resistor across CF and leaks about 7e-4
+* of the state a cycle at tt. Cross-coupled PMOS with drain and source on the opposite output
+* cancel it (and A2's gate-drain overlap). They are 5.3% wider than half of A2's PMOS so that they
+* also return the gate-source tunnelling seen through A2's gain, which is otherwise the largest
+* leak left. The excess stays below that leak wherever A2's gain is under about 37 dB.
+* What remains is a common-mode conductance between X2 and OUT, which holds A2's output common
+* mode. A switched CMFB is left out on purpose, because any charge it returns to X2 carries A2's
+* input error and leaks the state at the same rate as it corrects the common mode.
+xqxp OUTN X2P OUTN VDDA sg13_lv_pmos w=316u l=0.13u ng=32 ad=53.7p as=53.7p pd=337.4u ps=337.4u
+xqxn OUTP X2N OUTP VDDA sg13_lv_pmos w=316u l=0.13u ng=32 ad=53.7p as=53.7p pd=337.4u ps=337.4u
 .ends int1
