@@ -5,6 +5,7 @@
 .save v(dout) v(xdut.vboost) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.vinv) v(xdut.vdda) i(vsup)
 .control
 let tstop = ten_c + (cycles_c + 1) * tclk_c
+rusage time
 tran 20n $&tstop 0 50n uic
 wrdata wave.txt v(dout) v(xdut.vboost) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.vinv) v(xdut.vdda) i(vsup)
 echo "tclk = $&tclk_c" > run.txt
@@ -14,5 +15,5 @@ echo "vin_fs = $&vin_fs_c" >> run.txt
 echo "window_start = $&window_start_c" >> run.txt
 echo "vddh = $&vddh_c" >> run.txt
 echo "vdd = $&vdd_c" >> run.txt
-rusage totcputime
+rusage time
 .endc

@@ -19,6 +19,7 @@ close $channel
 # SIMULATION
 set start [clock milliseconds]
 set log [file join $folder dc.log]
+cd $folder
 if {[catch {exec ngspice -b $deck >& $log} message]} {
     puts stderr "ngspice failed: $message"
     exit 1
@@ -35,10 +36,13 @@ foreach line [split $text \n] {
         puts "$name = $value"
     }
 }
-if {![regexp {Total CPU time \(seconds\) = ([0-9.]+)} $text -> cpu]} {
-    puts stderr "no CPU time in the log"
+# ngspice adds up the analysis time of every run, so the conversion is the last difference.
+set spent [regexp -all -inline {Total analysis time \(seconds\) = ([0-9.eE+-]+)} $text]
+if {[llength $spent] < 4} {
+    puts stderr "no analysis time before and after the conversion in the log"
     exit 1
 }
+set cpu [expr {[lindex $spent end] - [lindex $spent end-2]}]
 if {![regexp -line {^\.param .*\mcycles=(\d+)} $template -> cycles]} {
     puts stderr "the deck sets no cycles"
     exit 1

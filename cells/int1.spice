@@ -51,7 +51,7 @@ xa2 X2P X2N OUTP OUTN VDDA VSS inv_amp units=60 $ settling with CT, CF, C_S2A an
 * of the state a cycle at tt. Cross-coupled PMOS with drain and source on the opposite output
 * cancel it (and A2's gate-drain overlap). They are 5.3% wider than half of A2's PMOS so that they
 * also return the gate-source tunnelling seen through A2's gain, which is otherwise the largest
-* leak left. The excess stays below that leak wherever A2's gain is under about 37 dB.
+* leak left. At ss and 0 C the excess slightly overshoots it (retention 1 + 2e-6 a cycle).
 * What remains is a common-mode conductance between X2 and OUT, which holds A2's output common
 * mode. A switched CMFB is left out on purpose, because any charge it returns to X2 carries A2's
 * input error and leaks the state at the same rate as it corrects the common mode.

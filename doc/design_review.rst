@@ -2,10 +2,10 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who had no part in it, working from the
-specification and the plan alone. The table keeps each finding, its fix and the test or run that
-covers it. "Run" means the run exists in this repository and was executed for the figure quoted in
-the README; "not yet run" means the bench or block is not built yet, and the item stands in
-signoff/pending.
+specification and the plan alone, and again after the first cells landed. The table keeps each
+finding, its fix and the test or run that covers it. "Run" names the sign-off bench and corner
+whose figure is quoted in the README; "not yet run" means the bench or block is not built yet, and
+the item stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -20,26 +20,28 @@ signoff/pending.
      - high
      - A 27 C trim fixes the inverter current, so VDDA must follow the thresholds. With small
        inverters the slow corner needed VDDA above VDD and the fast corner had no swing left.
-     - Inverters sized so that ss reaches its current with every finger on. The header is a
-       trimmed series conductance. Slow (settling) and fast (gain, swing) are the binding corners.
-     - Every deck prints trim_code, trim_vdda and trim_vddr after its own search. Not yet run:
-       the header and replica are not written.
+     - Inverters sized so that ss reaches its current within the code range. The header is a
+       trimmed series conductance of 0.3/12 um units. Slow (settling) and fast (gain, swing) are
+       the binding corners.
+     - Run: every deck prints trim_code, trim_vdda and trim_vddr after its own search; the trim
+       bench prints them at every process corner.
    * - R2
      - high
      - With the clock stopped the amplifiers sit off their trip points, so IMON during the search
        differs from conversion and decks of different size keep different codes.
      - The replica has its own 1/8 header slice (VDDR) gated by the same NAND outputs.
-     - Each deck prints its code. The clock-running comparison at tt is not yet run.
+     - Run: the trim bench and the in-deck search keep the same code at typical. The comparison
+       with the clock running is not yet run.
    * - R3
      - high
      - A_eff of about 0.47 A^3 gives 53 dB at a 20 dB inverter, under the 60 dB row.
      - Inverter loaded gain held high at every corner and measured.
-     - int1 bench prints aeff_db. Not yet run (bench not built).
+     - Run: int1 prints aeff_db and a2_gain_db.
    * - R4
      - high
      - With a1 = 1/16 the integrators swing +-39 and +-47 mV a side and clip at the fast corner.
      - a1 = b1 = a2 = 1/32, c1 = 1/2.
-     - dc and dc_negative print int1_peak_mv and int2_peak_mv (not yet run: the whole modulator is not assembled).
+     - Run: dc and dc_negative print int1_peak_mv and int2_peak_mv.
    * - R5
      - medium
      - The SNDR budget closed only at 66.2 dB with INT2 at 20 dB and the third harmonic in band.
@@ -49,40 +51,83 @@ signoff/pending.
      - medium
      - The INT1 settling budget ignored the real loads and the inverters' own capacitance.
      - tau <= 0.18 us at typical with real loads; >= 4 tau per phase at slow.
-     - int1 bench: not yet run (bench not built).
+     - Run: int1 prints tau_a2_phase1_us and tau_a1_phase2_us.
    * - R7
      - medium
      - A ramp row could not judge +-3/4 of full scale within the run-time budget.
      - The typical-only row is a DC input at -3/4 of full scale.
-     - dc_negative bench (not yet run: the whole modulator is not assembled).
+     - Run: dc_negative at typical.
    * - R8
      - medium
      - VDDH gates holding outputs high through short off NMOS leak 11 to 17 nA at the fast corner.
-     - Every VDDH gate that stays biased in power-down is long-channel or stacked.
-     - powerdown bench at fast, VDD and VDDH apart, CLK at each level, TRIM 0000 and 1111
-       (not yet run: the header is not written).
+     - Every VDDH gate that stays biased in power-down is stacked. In this kit a long NMOS leaks
+       more than a short one at ff and 70 C (3.7 nA against 0.29 nA at 0.15 um width), so the
+       stacks use minimum length, as the design notes record.
+     - Run: powerdown at fast, VDD and VDDH apart, CLK at each level, TRIM 0000 and 1111.
    * - R9
      - medium
      - The a2 branch moved 50 fF times (Vfb - VINV) of common-mode charge into INT2 each cycle.
      - The two C_S2B input plates are shorted to each other while they transfer.
-     - wakeup and dc print int2_cm_mv (not yet run: the whole modulator is not assembled).
+     - Run: wakeup and dc print int2_cm_mv.
    * - R10
      - medium
      - The wake-up band equalled the booster ripple, and the final value depended on the sampling
        phase.
      - VBOOST sampled just before each rising edge against the mean of its last 8 samples.
-     - wakeup prints each sample and wakeup_half_cycle_shift, the count with samples half a
-       cycle earlier (not yet run: the whole modulator is not assembled).
+     - Run: wakeup prints each sample and wakeup_half_cycle_shift, the count with samples half a
+       cycle earlier.
    * - R11
      - medium
      - ngspice on PSP is slow, so the run-time budget was optimistic.
      - Each whole-modulator run <= 15 minutes; CPU per cycle measured on the first deck.
-     - dc prints cpu_s_per_cycle; the README holds the run-time table. Not yet run.
+     - Run: dc prints cpu_s_per_cycle; the README holds the run-time table.
+   * - R12
+     - high
+     - CT beside CF in phase 1 shares its charge with the accumulator, so A_eff falls to about A^2.
+     - CT goes from X2 to VINV in phase 1, so its whole charge enters CF; CF = 2.56 pF.
+     - Run: int1 at every corner. The slope of A_eff against A at two gains is not yet run.
+   * - R13
+     - high
+     - Capacitance from X1 to ground divides A_eff by (Cs + C_X1)/Cs.
+     - One small A1 of two unit inverters a side; top plates on X1; minimum X1 switches.
+     - Run: int1 prints x1_cap_ff beside aeff_db.
+   * - R14
+     - high
+     - No bench of the whole modulator had run.
+     - All twelve blocks written; the whole macro converts at typical.
+     - Run: dc and dc_negative at typical.
+   * - R15
+     - high
+     - Each CMFB of four 0.8 pF capacitors loaded the integrators and leaked the state.
+     - INT2's CMFB is sized from the common-mode error (about 0.25 correction a cycle). INT1 has no
+       switched CMFB, because every charge returned there leaks the state; its output common mode
+       is held by the conductance of A2's compensation devices. Both miss the >= 2x shrink.
+     - Run: int1 prints out_cm_mv; dc and wakeup print int1_cm_mv and int2_cm_mv. Still open.
+   * - R16
+     - medium
+     - CT's bottom plate on the virtual-ground side moves its parasitic between X1 and X2.
+     - Top plates of Cs, CT and CH on the virtual-ground side.
+     - Extracted against schematic A_eff: not yet run (layout not drawn).
+   * - R17
+     - high
+     - A1's own gate-drain capacitance between X1 and Y1 is never reset.
+     - Cross-coupled neutralizing PMOS on A1.
+     - Run: int1 prints x1_y1_residual_ff beside aeff_db.
+   * - R18
+     - high
+     - INT2 fed from X1N gives the loop the wrong sign.
+     - INT2's positive input takes X1P.
+     - Run: dc and dc_negative at typical.
+   * - R19
+     - medium
+     - Y1 swings past the range over which A1's gain was specified once the trip offset adds.
+     - VINV from a scaled copy of A1's inverter; the int1 run toggles the feedback every cycle.
+     - Run: int1 prints y1_peak_mv.
 
 Second review
 -------------
 
-A second reading of the plan raised four more cases. They were entered here as follows.
+A second reading of the plan raised four more cases.
 
 .. list-table::
    :header-rows: 1
@@ -95,20 +140,21 @@ A second reading of the plan raised four more cases. They were entered here as f
    * - S1
      - At ff, 0.55 V and 70 C, VDDA near 0.15 V leaves 2.5 kT/q per device, so one inverter
        cannot reach the gain that the first integrator needs, whatever its size.
-     - Trim-controlled well bias (forward at ss, none at ff) is the escalation. It changes the
-       header, replica and amplifiers and is reviewed before it is built.
-     - still open, listed in signoff/pending under the fast corner of int1_gain and dc_accuracy
+     - The int1 bench at fast prints aeff_db, vdda and a2_gain_db. Trim-controlled well bias or a
+       header current that rises with temperature is the escalation, reviewed before it is built.
+     - still open, listed in signoff/pending
    * - S2
      - A sinc3 decimator of ratio 128 has a gain of 2^21, so a constant-one stream wraps a
        22-bit output to negative full scale.
-     - The decimator must saturate +2^21 to 2^21 - 1 (or widen to 23 bits), and its bench gets
-       constant-one and constant-zero streams.
+     - The decimator saturates +2^21 to 2^21 - 1, and its bench gets constant-one and
+       constant-zero streams.
      - not built yet (decimator pending)
    * - S3
      - The allowed 30 mV comparator offset moves INT2 by 15 mV a side, past the swing over which
        its gain is specified.
-     - The fast corner is to run with the 3 sigma offset applied, and INT2's gain over +-35 mV a
-       side fed to the model.
+     - Comparator offset from 20 fixed mismatch seeds at tt: 3 sigma 10.2 mV, under 15 mV. The
+       fast corner with that offset applied, and INT2's gain over +-35 mV fed to the model, are
+       not yet run.
      - still open, listed in signoff/pending
    * - S4
      - A valid strobe every 128 clocks from reset marks the first two sinc3 words, which are
