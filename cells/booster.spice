@@ -8,14 +8,14 @@ xpma1 MAINA1 P1N VDDD VDDD sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u 
 xnma1 MAINA1 P1N VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xpma2 MAINA2 MAINA1 VDDD VDDD sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xnma2 MAINA2 MAINA1 VSS VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xpma3 BOTTOMA MAINA2 VDDD VDDD sg13_lv_pmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.7u ps=16.7u $ bottom plate edge of tens of ns at ss
-xnma3 BOTTOMA MAINA2 VSS VSS sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xpma3 BOTTOMA MAINA2 VDDD VDDD sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u $ bottom plate edge of tens of ns at ss
+xnma3 BOTTOMA MAINA2 VSS VSS sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xpmb1 MAINB1 P2N VDDD VDDD sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xnmb1 MAINB1 P2N VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xpmb2 MAINB2 MAINB1 VDDD VDDD sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xnmb2 MAINB2 MAINB1 VSS VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xpmb3 BOTTOMB MAINB2 VDDD VDDD sg13_lv_pmos w=8u l=0.13u ad=2.72p as=2.72p pd=16.7u ps=16.7u
-xnmb3 BOTTOMB MAINB2 VSS VSS sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xpmb3 BOTTOMB MAINB2 VDDD VDDD sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xnmb3 BOTTOMB MAINB2 VSS VSS sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xpga1 GATEDRIVEA1 P2N VDDD VDDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
 xnga1 GATEDRIVEA1 P2N VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xpga2 GATEDRIVEA GATEDRIVEA1 VDDD VDDD sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
@@ -29,17 +29,17 @@ xngb2 GATEDRIVEB GATEDRIVEB1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.1
 * GATEA and GATEB drive the top chargers between VDDD and 2 VDDD. GATEB is low only during
 * phase 1 and GATEA only during phase 2, and each is recharged through an NMOS gated by the
 * main top that is high in that phase.
-xcga GATEA GATEDRIVEA cap_cmim w=12u l=12u $ 0.2 pF, ten times the switch gates
-xcgb GATEB GATEDRIVEB cap_cmim w=12u l=12u
+xcga GATEA GATEDRIVEA cap_cmim w=8.2u l=8.2u $ 0.1 pF, ten times the charger gate
+xcgb GATEB GATEDRIVEB cap_cmim w=8.2u l=8.2u
 xnga GATEA TOPB VDDD VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xngb GATEB TOPA VDDD VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xnpa GATEA VDDD VDDD VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ start-up precharge
 xnpb GATEB VDDD VDDD VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
 * MAIN DOUBLER
-xca TOPA BOTTOMA cap_cmim w=51.6u l=51.6u $ 4 pF, recharges VBOOST after two boosted edges
-xcb TOPB BOTTOMB cap_cmim w=51.6u l=51.6u
-xnta TOPA GATEB VDDD VSS sg13_lv_nmos w=6u l=0.13u ad=2.04p as=2.04p pd=12.7u ps=12.7u $ only VDDD of drive, wide to recharge 4 pF at ss and 0 C
+xca TOPA BOTTOMA cap_cmim w=36.5u l=36.5u $ 2 pF, about 30 times the charge of two boosted edges
+xcb TOPB BOTTOMB cap_cmim w=36.5u l=36.5u
+xnta TOPA GATEB VDDD VSS sg13_lv_nmos w=6u l=0.13u ad=2.04p as=2.04p pd=12.7u ps=12.7u $ only VDDD of drive, wide for ss and 0 C
 xntb TOPB GATEA VDDD VSS sg13_lv_nmos w=6u l=0.13u ad=2.04p as=2.04p pd=12.7u ps=12.7u
 xnsa TOPA VDDD VDDD VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u $ start-up precharge
 xnsb TOPB VDDD VDDD VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u ps=1.28u
@@ -48,9 +48,11 @@ xnsb TOPB VDDD VDDD VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p as=0.102p pd=1.28u
 xpta VBOOST P1D TOPA VBOOST sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xptb VBOOST P2D TOPB VBOOST sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
-* RESERVOIR AND DECOUPLING
-xcboost VBOOST VSS cap_cmim w=82u l=82u $ 10 pF against 0.4 pC drawn per phase edge
-xcdigital VDDD VSS cap_cmim w=52u l=52u $ 4 pF takes the pump's charge ahead of the supply switch
+* RESERVOIR
+* VDDD has no MIM decoupling on purpose. The pump now draws about 0.1 pC an edge, which the
+* supply switch carries, and with a MIM on VDDD the whole-macro transient stopped on a timestep
+* error at EN's edge (4 pF) or at a clock edge (2 pF) with the default trtol.
+xcboost VBOOST VSS cap_cmim w=44.7u l=44.7u $ 3 pF, with 2 pF pumps VBOOST settles in about 3 cycles
 
 * P1B SHIFTER
 xpip1 P1N P1 VDDD VDDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
@@ -61,8 +63,8 @@ xplp1 P1L P1H VBOOST VBOOST sg13_lv_pmos w=0.15u l=6u ad=0.051p as=0.051p pd=0.9
 xphp1 P1H P1L VBOOST VBOOST sg13_lv_pmos w=0.15u l=6u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 xpbp1 P1D P1H VBOOST VBOOST sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xnbp1 P1D P1H VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xpdp1 P1B P1D VBOOST VBOOST sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u $ 0.2 pF of switch gates
-xndp1 P1B P1D VSS VSS sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xpdp1 P1B P1D VBOOST VBOOST sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ 7 um of switch gates and wiring, 25 fF
+xndp1 P1B P1D VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * P2B SHIFTER
 xpip2 P2N P2 VDDD VDDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
@@ -73,8 +75,8 @@ xplp2 P2L P2H VBOOST VBOOST sg13_lv_pmos w=0.15u l=6u ad=0.051p as=0.051p pd=0.9
 xphp2 P2H P2L VBOOST VBOOST sg13_lv_pmos w=0.15u l=6u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 xpbp2 P2D P2H VBOOST VBOOST sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xnbp2 P2D P2H VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xpdp2 P2B P2D VBOOST VBOOST sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xndp2 P2B P2D VSS VSS sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xpdp2 P2B P2D VBOOST VBOOST sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xndp2 P2B P2D VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * P1EB SHIFTER
 xpip1e P1EN P1E VDDD VDDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
@@ -85,8 +87,8 @@ xplp1e P1EL P1EH VBOOST VBOOST sg13_lv_pmos w=0.15u l=6u ad=0.051p as=0.051p pd=
 xphp1e P1EH P1EL VBOOST VBOOST sg13_lv_pmos w=0.15u l=6u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 xpbp1e P1ED P1EH VBOOST VBOOST sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xnbp1e P1ED P1EH VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xpdp1e P1EB P1ED VBOOST VBOOST sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xndp1e P1EB P1ED VSS VSS sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xpdp1e P1EB P1ED VBOOST VBOOST sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xndp1e P1EB P1ED VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * P2EB SHIFTER
 xpip2e P2EN P2E VDDD VDDD sg13_lv_pmos w=0.6u l=0.13u ad=0.204p as=0.204p pd=1.88u ps=1.88u
@@ -97,7 +99,7 @@ xplp2e P2EL P2EH VBOOST VBOOST sg13_lv_pmos w=0.15u l=6u ad=0.051p as=0.051p pd=
 xphp2e P2EH P2EL VBOOST VBOOST sg13_lv_pmos w=0.15u l=6u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 xpbp2e P2ED P2EH VBOOST VBOOST sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xnbp2e P2ED P2EH VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xpdp2e P2EB P2ED VBOOST VBOOST sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xndp2e P2EB P2ED VSS VSS sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xpdp2e P2EB P2ED VBOOST VBOOST sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xndp2e P2EB P2ED VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 .ends booster

@@ -23,11 +23,12 @@ xclock clk p1 p2 p1e p2e strobe vddd 0 clock_gen
 xdut p1 p2 p1e p2e p1b p2b p1eb p2eb vboost vddd 0 booster
 
 * SWITCH GATE LOAD
-* About 40 switch gates and their wiring on every boosted phase.
-cp1b p1b 0 0.2p
-cp2b p2b 0 0.2p
-cp1eb p1eb 0 0.2p
-cp2eb p2eb 0 0.2p
+* The busiest phase (P1EB) carries 7 um of 0.13 um switch gates in INT1, INT2 and the CMFB,
+* about 10 fF, plus 10 fF of wiring. 25 fF allows some margin.
+cp1b p1b 0 25f
+cp2b p2b 0 25f
+cp1eb p1eb 0 25f
+cp2eb p2eb 0 25f
 cvdda vdda 0 2p
 
 .csparam tclk_c = {tclk}

@@ -23,12 +23,13 @@ cvdda vdda 0 2p
 xdut clk p1 p2 p1e p2e strobe vddd 0 clock_gen
 
 * NEXT STAGES
-* The booster with its switch gate load, and the comparator's strobe inverter.
+* The booster with its switch gate load (7 um of gates and wiring a phase), and the
+* comparator's strobe inverter.
 xbooster p1 p2 p1e p2e p1b p2b p1eb p2eb vboost vddd 0 booster
-cp1b p1b 0 0.2p
-cp2b p2b 0 0.2p
-cp1eb p1eb 0 0.2p
-cp2eb p2eb 0 0.2p
+cp1b p1b 0 25f
+cp2b p2b 0 25f
+cp1eb p1eb 0 25f
+cp2eb p2eb 0 25f
 xstrobep strobe_n strobe vddd vddd sg13_lv_pmos w=2u l=0.3u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xstroben strobe_n strobe 0 0 sg13_lv_nmos w=0.5u l=0.3u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 

@@ -61,6 +61,11 @@ generator, booster and replica together (block deck header.sp, fast).
   near 0.5 V, and level-shifter contention made the boosted phases overlap by up to 1.6 us. Fix:
   output switch gates from the VBOOST-level phase drivers, shifter NMOS 4 um wide against PMOS
   0.15/6 um, and 6 um chargers.
+- The block deck first loaded each boosted phase with 0.2 pF, eight times the real load (about
+  10 fF of switch gates at 1.44 fF/um plus 10 fF of wiring on the busiest phase). The booster
+  sized for it drew 267 nA at typical. Fix: pump capacitors 2 pF, reservoir 3 pF, drivers halved;
+  the booster deck now loads each phase with 25 fF and the clock generator and booster draw
+  99.5 nA at typical (block deck booster.sp).
 - Writing a length as `l={ldelay}u` gave metre-long devices, and the clock generator froze under
   their gate capacitance. Fix: lengths written as numbers.
 
@@ -70,10 +75,12 @@ generator, booster and replica together (block deck header.sp, fast).
   source stepping and transient operating point all fail), and it fails for the header alone too.
   Fix: every bench starts its transients from rest with `uic`, and the trim search reads IMON at
   the end of a 30 us transient for each code.
-- With the default truncation tolerance (trtol = 7) the transient stops with "timestep too small"
-  at node vdd when the booster's latches power up, at EN's edge or on the supply ramp of the trim
-  search. A maximum step of 10 ns also carries it through, but costs far more. Fix: trtol = 1 in
-  the sign-off options. A cycle of the whole modulator costs about 1000 time points, most of them
-  at the two clock edges.
+- With the default truncation tolerance (trtol = 7) the transient stopped with "timestep too small"
+  at node vdd at EN's edge and on the supply ramp of the trim search. The cause at EN's edge was
+  the 4 pF MIM decoupling on VDDD inside the booster: shrinking it alone got through, and so did
+  replacing both decoupling MIMs with plain capacitors. Fix: no MIM on VDDD, since the resized pump
+  takes only about 0.1 pC an edge. The supply ramp with EN high still stops at trtol = 7, so the
+  sign-off options keep trtol = 1. A cycle of the whole modulator then costs about 1000 time
+  points, most of them in the 100 ns after each clock edge, against about 570 at trtol = 7.
 - ngspice's `let` vectors disappear at the next transient, so a search loop keeps its state in
   `set` variables.
