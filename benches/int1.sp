@@ -1,5 +1,5 @@
 Lisdra int1: CDS integrator effective gain with the feedback toggling every cycle
-.param vin_fs=0 ten=1e-6 supply_t0={vdd} tramp=1e-9 en_t0=0 cycles=40 kfirst=15
+.param vin_fs=0 ten=1e-6 supply_t0={vdd} tramp=1e-9 cycles=40 kfirst=15
 .csparam cycles_c = {cycles}
 .csparam kfirst_c = {kfirst}
 .include $ROOT/benches/fixture.inc
@@ -8,7 +8,7 @@ Lisdra int1: CDS integrator effective gain with the feedback toggling every cycl
 * The top without the comparator, with Q and QN from the bench. The meters split the VDDA current
 * by block. INT2 has no loop around it here and rails, and the comparator on railed inputs stopped
 * the slow-corner transient (timestep too small), so its input is left to the wire estimate.
-.subckt int1_slice VDD VDDH VSS VINP VINN VREFP VREFN CLK EN TRIM0 TRIM1 TRIM2 TRIM3 Q QN IMON
+.subckt int1_slice VDD VDDH VSS VINP VINN VREFP VREFN CLK EN TRIM0 TRIM1 TRIM2 TRIM3 Q QN DOUT IMON
 xheader VDD VDDH VSS EN TRIM0 TRIM1 TRIM2 TRIM3 VDDA VDDR VDDD header
 xreplica VDDR IMON VSS replica
 vmeter_bias VDDA VDDA_BIAS dc 0
@@ -20,6 +20,7 @@ xint1 VINP VINN VFBP VFBN X1P X1N VINV VDDA_INT1 VSS P1B P2B P1EB P2EB int1
 vmeter_int2 VDDA VDDA_INT2 dc 0
 xint2 X1P X1N VFBP VFBN X2P X2N VINV VDDA_INT2 VSS P1B P2B P1EB P2EB int2
 xdac Q QN VFBP VFBN VREFP VREFN VDDD VSS dac
+xshifter Q QN EN DOUT VDDD VDDH VSS level_shifter
 cw_x1p X1P VSS 5f
 cw_x1n X1N VSS 5f
 cw_x2p X2P VSS 5f
@@ -34,13 +35,16 @@ cw_p1eb P1EB VSS 10f
 cw_p2eb P2EB VSS 10f
 .ends int1_slice
 
-xdut vdd vddh 0 vinp vinn vrefp vrefn clk en trim0 trim1 trim2 trim3 q qn imon int1_slice
+xdut vdd vddh 0 vinp vinn vrefp vrefn clk en trim0 trim1 trim2 trim3 q qn dout imon int1_slice
 
-* FEEDBACK BITS
-* Q starts high (first run) or low (second run) and toggles every cycle from cycle 4 on, with the
-* same sequence in both runs. The difference of the two runs is then the decaying state alone.
-vq q 0 pulse({vdd} 0 {ten + tclk/2 + 3*tclk + 0.3u} 20n 20n {tclk - 20n} {2*tclk})
-vqn qn 0 pulse(0 {vdd} {ten + tclk/2 + 3*tclk + 0.3u} 20n 20n {tclk - 20n} {2*tclk})
+* FEEDBACK BITS AND STATE KICK
+* Q toggles every cycle from the first, with the same sequence in both runs. The state is set
+* by a differential input current over cycles 8 to 11, after the booster and VDDA are up, positive
+* in the first run and negative in the second. The difference of the two runs is then the
+* decaying state alone.
+vq q 0 pulse({vdd} 0 {ten + tclk/2 + 0.3u} 20n 20n {tclk - 20n} {2*tclk})
+vqn qn 0 pulse(0 {vdd} {ten + tclk/2 + 0.3u} 20n 20n {tclk - 20n} {2*tclk})
+ikick vinn vinp pulse(0 80u {ten + 8*tclk} 20n 20n {4*tclk - 20n} 1)
 
 * X1 CAPACITANCE PROBE
 * A copy of what int1 hangs on X1P (A1, its neutralizing PMOS, the two off X1 switches) with X1
@@ -75,8 +79,14 @@ let k2 = cycles_c - 1
 let ts1 = ten_c + (k1 + 1)*tclk_c - 0.15u
 let ts2 = ten_c + (k2 + 1)*tclk_c - 0.15u
 
-* FIRST RUN, Q STARTS HIGH
-tran 20n $&tstop 0 40n
+* The clock_gen input stopped the fast corner (timestep too small at a falling CLK edge) with
+* the fixture's 20 ns edges, so this deck drives CLK with 5 ns edges, as a host would.
+let clock_start = ten_c + tclk_c/2
+let clock_high = tclk_c/2 - 5n
+alter @vclk[pulse] = [ 0 $&vddh_c $&clock_start 5n 5n $&clock_high $&tclk_c ]
+
+* FIRST RUN, STATE KICKED POSITIVE
+tran 20n $&tstop 0 40n uic
 let out = v(xdut.x1p) - v(xdut.x1n)
 let x2 = v(xdut.xint1.x2p) - v(xdut.xint1.x2n)
 let held = out - x2
@@ -167,13 +177,11 @@ echo "y1_peak_mv = $&y1_peak_mv"
 echo "y1_excursion_mv = $&y1_excursion_mv"
 echo "out_cm_mv = $&out_cm_mv"
 
-* SECOND RUN, Q STARTS LOW
-let tq = ten_c + tclk_c/2 + 4*tclk_c + 0.3u
-let pwq = tclk_c - 20n
-let perq = 2*tclk_c
-alter @vq[pulse] = [ 0 $&vdd_c $&tq 20n 20n $&pwq $&perq ]
-alter @vqn[pulse] = [ $&vdd_c 0 $&tq 20n 20n $&pwq $&perq ]
-tran 20n $&tstop 0 40n
+* SECOND RUN, STATE KICKED NEGATIVE
+let tkick = ten_c + 8*tclk_c
+let pwkick = 4*tclk_c - 20n
+alter @ikick[pulse] = [ 0 -80u $&tkick 20n 20n $&pwkick 1 ]
+tran 20n $&tstop 0 40n uic
 let out = v(xdut.x1p) - v(xdut.x1n)
 let x2 = v(xdut.xint1.x2p) - v(xdut.xint1.x2n)
 let held = out - x2
@@ -203,7 +211,7 @@ alter vprobe_vdda dc = $probe_vdda
 alter vprobe_vinv dc = $probe_vinv
 alter @ven[pulse] = [ 0 0 0 20n 20n 1 2 ]
 alter @vclk[pulse] = [ 0 0 0 20n 20n 1 2 ]
-tran 10n 1.2u 0 10n
+tran 10n 1.2u 0 10n uic
 let tp_up = 900n
 let tp_down = 1100n
 meas tran ix_up find i(vprobe_x1) at=$&tp_up
