@@ -34,11 +34,14 @@ puts "int2_cm_mv = [format %.2f [expr {1000 * [lindex $cm_errors end 1]}]]"
 
 switch -exact -- $mode {
     wakeup {
-        set wake [::lisdra::wakeup_cycles $boost_samples $cm_errors]
         set cycle 0
         foreach value $boost_samples {
             puts "vboost_cycle_[incr cycle] = [format %.4f $value]"
         }
+        # the booster alone, so that a run whose common modes never settle still shows it
+        set no_errors [lrepeat [llength $boost_samples] {0.0 0.0}]
+        puts "vboost_cycles = [::lisdra::wakeup_cycles $boost_samples $no_errors]"
+        set wake [::lisdra::wakeup_cycles $boost_samples $cm_errors]
         # the same count with the samples taken half a cycle earlier
         set early [::lisdra::sample_at $times $vboost \
             [::lisdra::edge_times [expr {$first_edge - $run(tclk) / 2}] $run(tclk) $cycles]]

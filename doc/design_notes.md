@@ -84,3 +84,47 @@ generator, booster and replica together (block deck header.sp, fast).
   points, most of them in the 100 ns after each clock edge, against about 570 at trtol = 7.
 - ngspice's `let` vectors disappear at the next transient, so a search loop keeps its state in
   `set` variables.
+
+## Gate tunnelling of the second amplifier leaks the state
+
+In the first integrator deck the main leak was edge tunnelling from A2's gates to its drains,
+which acts as about 2.3e-10 S across CF and lost 7e-4 of the state a cycle (A_eff 33 dB at tt).
+Neither A1's size nor its neutralization moved it. Fix: cross-coupled PMOS on A2 with drain and
+source on the opposite output, which track the main devices' tunnelling to 0.3% at tt, ss and ff.
+Made 5.3% wider they also return the gate-source tunnelling seen through A2's gain. The
+development deck (VDDA forced to 0.33 V, ideal phases) then gave 66 dB at tt.
+
+## INT1's output common mode has no restoring force
+
+A switched CMFB on INT1 cannot shrink the common-mode error 2x a cycle without leaking the
+differential state. Charge returned through CT's bottom plates is recycled by A1 like any CDS
+error, and the error then shrinks a cycle by 1 - (CT/CF) Cm/(Cm + CT) at best, above 0.5 for any
+sense capacitance Cm. Charge returned into X2 carries A2's input error and leaks about Cc/(A CF)
+of the state a cycle, which limits Cc to about 4 fF for 60 dB. A trial CMFB of 1.28 pF on CT's
+bottom plates settled at -24.5 mV instead of -33.7 mV and doubled Y1's peak, so it was dropped.
+
+INT1 therefore has no switched CMFB, and its output common mode is held only by the tunnelling
+conductance between X2 and OUT, with a time constant of hundreds of cycles. From rest it sits
+33 to 39 mV below VINV at typical after 40 to 150 cycles (int1, dc and wakeup decks), which also
+pulls INT2's common mode 32 to 38 mV low through C_S2A. The wake-up row needs both within 20 mV,
+so it stays open. The next fix to try holds OUT through A2's own bias (well bias of A2 set by a
+common-mode loop), which moves no charge on X2.
+
+## Fast-corner stop at a slow clock edge
+
+At ff, 0.55 V, 70 C the integrator deck stopped with "timestep too small" about 14 ns into a
+falling CLK edge, with CLK near 0.47 V, where the clock generator's input inverter switches.
+Neither trtol, gmin, itl4, rshunt nor a 10 ns maximum step cured it, while CLK edges of 5 ns did.
+The int1 deck uses 5 ns edges.
+
+## Stability bench method
+
+Every loop node sits inside the cells, so no loop can be cut in series. The stability deck
+injects current at each amplifier's input and output through flat node names, in antiphase for
+the differential loop and in phase for the common-mode loop, and takes the return ratio from the
+2x2 impedance matrix, T = Zio (Zio - Zoi) / (Zii Zoo - Zio^2). On an ideal transconductor with
+capacitive feedback it matched Bode's return ratio to 4e-6 (a development deck, not kept). It
+leaves out the right-half-plane zero of feedforward through the feedback capacitor, so a break
+at the gates would read somewhat lower margins. In a held phase the virtual grounds touch only
+capacitors and gates, so a 1 GH inductor from each amplifier's output to its input sets the
+operating point, and plate islands that float in one phase get 1 TOhm to VINV.
