@@ -1,6 +1,7 @@
 * Decks set vin_fs (input, full-scale units), ten (EN rise), supply_t0 and tramp (supply ramp),
 * and instantiate their own xdut. The trim search alters vsup, ven and vclk and puts them back.
 .param tclk = 7.8125u
+.param tedge = 5n
 .param vcm = {vdd/2}
 .param vin_diff = {vin_fs*0.4}
 .param i_rep = 160n
@@ -24,7 +25,7 @@ vinn vinn_s 0 dc {vcm - vin_diff/2}
 rinn vinn_s vinn 1k
 
 * CLOCK AND ENABLE
-vclk clk_src 0 pulse(0 {vddh} {ten + tclk/2} 20n 20n {tclk/2 - 20n} {tclk})
+vclk clk_src 0 pulse(0 {vddh} {ten + tclk/2} {tedge} {tedge} {tclk/2 - tedge} {tclk})
 vclkhold clk_s clk_src dc 0
 rclk clk_s clk 1k
 ven en_s 0 pulse(0 {vddh} {ten} 20n 20n 1 2)
@@ -50,4 +51,5 @@ cdout dout 0 50f
 .csparam tramp_c = {tramp}
 .csparam i_rep_c = {i_rep}
 .csparam tclk_c = {tclk}
+.csparam tedge_c = {tedge}
 .csparam ten_c = {ten}

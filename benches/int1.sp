@@ -79,12 +79,6 @@ let k2 = cycles_c - 1
 let ts1 = ten_c + (k1 + 1)*tclk_c - 0.15u
 let ts2 = ten_c + (k2 + 1)*tclk_c - 0.15u
 
-* The clock_gen input stopped the fast corner (timestep too small at a falling CLK edge) with
-* the fixture's 20 ns edges, so this deck drives CLK with 5 ns edges, as a host would.
-let clock_start = ten_c + tclk_c/2
-let clock_high = tclk_c/2 - 5n
-alter @vclk[pulse] = [ 0 $&vddh_c $&clock_start 5n 5n $&clock_high $&tclk_c ]
-
 * FIRST RUN, STATE KICKED POSITIVE
 tran 20n $&tstop 0 40n uic
 let out = v(xdut.x1p) - v(xdut.x1n)

@@ -56,9 +56,9 @@ destroy all
 
 * BACK TO THE CORNER
 let clock_start = ten_c + tclk_c / 2
-let clock_high = tclk_c / 2 - 20n
+let clock_high = tclk_c / 2 - tedge_c
 alter @vsup[pwl] = [ 0 $&supply_t0_c $&tramp_c $&vdd_c ]
 alter @ven[pulse] = [ 0 $&vddh_c $&ten_c 20n 20n 1 2 ]
-alter @vclk[pulse] = [ 0 $&vddh_c $&clock_start 20n 20n $&clock_high $&tclk_c ]
+alter @vclk[pulse] = [ 0 $&vddh_c $&clock_start $&tedge_c $&tedge_c $&clock_high $&tclk_c ]
 option temp=$corner_temp
 .endc
