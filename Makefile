@@ -1,5 +1,3 @@
-# Lisdra: tests, sign-off and the main conversion run
-
 SIGNOFF ?= signoff
 CONFIG := signoff/lisdra.toml
 
