@@ -22,20 +22,42 @@ away.
 
 ## Results
 
-No figure of the whole modulator exists yet. The cells written so far are first cuts of inv_amp,
-cmfb, bias, int1, int2, comparator, level_shifter and dac, none yet run in a bench of this
-repository; clock_gen, booster, header and replica are not written, so every whole-modulator bench
-stops at a missing subcircuit. signoff/pending lists each
-row that is not met and each part that is not built.
+Every figure below is from the schematic (the whole macro as transistors, with estimated wire
+loads), in the sign-off run named in the last column. Nothing is drawn or extracted yet, and the
+real-number model does not exist yet. signoff/pending lists every row that is not met, with its
+best figure, and every part that is not built.
 
-| figure | value | source |
-|---|---|---|
-| every row of the specification | not measured | not built yet (signoff/pending) |
+The run is `signoff run signoff/lisdra.toml` by .ci/run on a clean clone of commit deab4eb
+(2026-12-22). Corners: typical is tt, 0.5 V, 1.2 V, 27 C; slow is ss, 0.45 V, 1.08 V, 0 C; fast is
+ff, 0.55 V, 1.32 V, 70 C. Every bench first runs the trim search at 0.5 V and 27 C.
+
+| row | limit | typical | slow | fast | state |
+|---|---|---|---|---|---|
+| dc_accuracy, +1/2 of full scale | <= 2% of FS | 0.096% (mean 0.50096) | run stops | run stops | open |
+| dc_negative, -3/4 of full scale | <= 2% of FS | 0.096% (mean -0.75096) | | | met |
+| wakeup | <= 16 cycles | common modes -33 and -32 mV, never settles | run stops | run stops | open |
+| startup | <= 16 cycles | run stops | common modes -50 and -41 mV, never settles | 4 cycles | open |
+| power | <= 1.0 uW | 0.732 uW (VDD 0.726, VDDH 0.005) | | | met |
+| powerdown | <= 20 nA | | | 2.84 nA | met |
+| int1_gain | >= 60 dB | 57.0 dB | 53.3 dB | run stops | open |
+| int1_gain_mismatch, 10 samples | >= 60 dB | 56.2 to 58.6 dB (9 runs), one run stops | | | open |
+| stability | >= 45 degrees | 89.2 | 90.8 | 96.2 | met |
+| replica_current | <= 30% | 7.1% (code 3) | 2.7% (code 10) | 12.7% (code 1) | met |
+| replica_mismatch, 10 samples | <= 30% | 6.3 to 8.0% | | | met |
+| sndr, model_agreement | | model not built | | | open |
+| decimator rows | | not built | | | open |
+
+"Run stops" means that ngspice ended the transient with "timestep too small" before the bench's
+last cycle, so the row has no figure there; the design notes say what is known of the cause.
+Beside the rows, the dc bench at typical prints INT1 and INT2 peaks of 13.3 and 8.0 mV a side,
+a VDD current of 1454 nA and both common modes 38 to 39 mV below VINV. The int1 bench at typical
+prints tau 0.18 us for A2 in phase 1 and 1.20 us for A1 in phase 2, 30.5 fF on X1, 0.35 fF of
+X1-Y1 residual, a Y1 peak of 22 mV and 33.4 dB of A2 gain.
 
 ## Commands
 
-The main job, the whole modulator converting at typical and printing its figures (it fails until
-the missing cells exist):
+The main job, the whole modulator converting a DC input of +1/2 of full scale at typical and
+printing its figures (about 20 CPU-minutes):
 
     make convert
 
@@ -45,26 +67,58 @@ The tests, the Tcl unit tests and the whole sign-off run:
 
 ## Tools
 
-The project needs ngspice 45 with the kit's PSP models, the IHP SG13G2 kit under $PDK_ROOT, tclsh
-with tcltest, and `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS from
-`signoff run signoff/lisdra.toml` is signed off; SIGNOFF OPEN means that everything that failed
-stands in signoff/pending.
+The project needs ngspice 45 with the kit's PSP models (OSDI), the IHP SG13G2 kit under $PDK_ROOT,
+tclsh with tcltest, and `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS
+from `signoff run signoff/lisdra.toml` is signed off. SIGNOFF OPEN means that everything that
+failed stands in signoff/pending.
+
+## Pins
+
+| pin | direction | domain | function |
+|---|---|---|---|
+| VDD | supply | 0.45 to 0.55 V | harvester rail |
+| VDDH | supply | 1.08 to 1.32 V | host digital rail |
+| VSS | ground | | common ground |
+| VINP, VINN | input | analog | differential input, common mode VDD/2 |
+| VREFP, VREFN | input | analog | references, VREFP - VREFN = 0.4 V, common mode VDD/2 |
+| CLK | input | VDDH | 128 kHz, 50% duty, high is phase 1; held at either level in power-down |
+| EN | input | VDDH | high converts, low powers down |
+| TRIM0 to TRIM3 | input | VDDH | bias trim code, kept from the trim search at 0.5 V and 27 C |
+| DOUT | output | VDDH | bitstream, valid at the next rising edge of CLK |
+| IMON | output | analog | replica current; held at 0 V by the tester, tied to VSS in use |
+
+The trim search steps TRIM from 0 to 15 at 0.5 V and 27 C with EN high and the clock stopped,
+reads the IMON current after it settles, and keeps the code nearest 160 nA (scripts/trim.tcl).
 
 ## Run time
 
+From the same run on this machine's 8 cores (ngspice's analysis time, so CPU seconds, with
+eight runs sharing the cores):
+
 | run | time |
 |---|---|
-| CPU per clock cycle of the whole-modulator deck | not measured yet |
-| each bench | not measured yet |
-| whole CI run | not measured yet |
+| CPU per clock cycle of the whole-modulator deck (dc, typical) | 5.3 s |
+| dc, 150 cycles, one corner | 14 min |
+| dc_negative | 13 min |
+| wakeup and startup, 32 cycles | 3 to 4 min |
+| int1, two runs of 40 cycles | 10 to 12 min |
+| trim, stability, powerdown | under 1 min each |
+| whole CI run | 29 min |
+
+The dc run stays just under the 15-minute budget of one whole-modulator run; about 1000 time
+points a cycle go to the two clock edges. The run has not been timed on a 2-core machine.
 
 ## Layout of the repository
 
 | folder | holds |
 |---|---|
 | cells/ | one SPICE subcircuit a block, and the top lisdra.spice |
-| benches/ | ngspice decks, the fixture and trim search they include, and the Tcl command benches |
-| scripts/ | Tcl measurements: triangular-weighted mean, wake-up count, waveform sampling |
+| benches/ | sign-off decks, the fixture and trim search they include, the Tcl command benches, and block decks in blocks/ |
+| scripts/ | Tcl measurements: trim search, triangular-weighted mean, wake-up count, waveform sampling |
 | signoff/ | the configuration, the copied limits and the pending list |
-| tests/ | tcltest cases |
+| tests/ | tcltest cases, and the planted faults in faults/ |
 | doc/ | design review table and design notes |
+
+The block decks in benches/blocks/ are listed in the configuration as `*_block` benches that no
+row reads, so they run only by hand, for example
+`signoff sim signoff/lisdra.toml comparator_block --corner slow`.

@@ -128,3 +128,29 @@ leaves out the right-half-plane zero of feedforward through the feedback capacit
 at the gates would read somewhat lower margins. In a held phase the virtual grounds touch only
 capacitors and gates, so a 1 GH inductor from each amplifier's output to its input sets the
 operating point, and plate islands that float in one phase get 1 TOhm to VINV.
+
+## Booster start-up at the slow corner
+
+At ss, 0.45 V and 0 C the booster barely started in the whole macro: VBOOST was 0.06 V at the
+first clock edge and 0.26 V nine microseconds later, because its phase drivers run from VBOOST
+and the NMOS precharge diodes pass almost nothing with VDDD near the NMOS threshold. Until VBOOST
+rose every switch stayed off, both integrators stayed frozen and the comparator saw exactly zero
+input. Fix: a PMOS start-up switch charges VBOOST to VDDD after EN and is turned off by a small
+copy of the pump's output (node PUMPED), and the pump's NMOS are 0.5 um long. VBOOST then settles
+in two cycles at slow (block deck booster.sp), at the cost of 15% ripple there and a boosted
+non-overlap gap of 8 ns at fast.
+
+## Whole-macro transients that stop
+
+- With exactly equal inputs at the first strobes of the slow corner, the comparator's latch sat
+  at its balance point and the transient stopped with "timestep too small" at node vdd. With
+  ngspice's debug output every node reads NaN after the failing step, so the node named is only
+  the first one checked. Removing one latch device, or wire estimates of 1 fF and 1.05 fF on the
+  two latch nodes, carried a slow development deck through 60 us. The cell now has those unequal
+  estimates.
+- Other stops remain and are not understood. The typical start-up deck stops at 7.1 us, while VDD
+  ramps through about 0.35 V, and removing the comparator, the clock generator, the DAC or the
+  integrators each lets it through. The fast dc, wakeup and int1 decks, and one typical mismatch
+  sample of int1, stop exactly at the 31st rising clock edge (247.094 us), whatever the input. A
+  fixture with only the sources does not stop there, so it is not a breakpoint of the sources
+  alone.
