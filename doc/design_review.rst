@@ -24,7 +24,8 @@ the item stands in signoff/pending.
        trimmed series conductance of 0.3/12 um units. Slow (settling) and fast (gain, swing) are
        the binding corners.
      - Run: every deck prints trim_code, trim_vdda and trim_vddr after its own search; the trim
-       bench prints them at every process corner.
+       bench prints them at every process corner. With the code held, VDDA is about 0.42 V at
+       slow and 0.15 V at fast.
    * - R2
      - high
      - With the clock stopped the amplifiers sit off their trip points, so IMON during the search
@@ -85,7 +86,8 @@ the item stands in signoff/pending.
      - high
      - CT beside CF in phase 1 shares its charge with the accumulator, so A_eff falls to about A^2.
      - CT goes from X2 to VINV in phase 1, so its whole charge enters CF; CF = 2.56 pF.
-     - Run: int1 at every corner. The slope of A_eff against A at two gains is not yet run.
+     - Run: int1 at typical (57.0 dB) and slow (53.3 dB); the fast run stops before its end. The
+       slope of A_eff against A at two gains is not yet run.
    * - R13
      - high
      - Capacitance from X1 to ground divides A_eff by (Cs + C_X1)/Cs.
