@@ -27,17 +27,17 @@ loads), in the sign-off run named in the last column. Nothing is drawn or extrac
 real-number model does not exist yet. signoff/pending lists every row that is not met, with its
 best figure, and every part that is not built.
 
-The run is `signoff run signoff/lisdra.toml` by .ci/run on a clean clone of commit deab4eb
+The run is `signoff run signoff/lisdra.toml` by .ci/run on a clean clone of commit 7471da9
 (2026-12-22). Corners: typical is tt, 0.5 V, 1.2 V, 27 C; slow is ss, 0.45 V, 1.08 V, 0 C; fast is
 ff, 0.55 V, 1.32 V, 70 C. Every bench first runs the trim search at 0.5 V and 27 C.
 
 | row | limit | typical | slow | fast | state |
 |---|---|---|---|---|---|
-| dc_accuracy, +1/2 of full scale | <= 2% of FS | 0.096% (mean 0.50096) | run stops | run stops | open |
-| dc_negative, -3/4 of full scale | <= 2% of FS | 0.096% (mean -0.75096) | | | met |
-| wakeup | <= 16 cycles | common modes -33 and -32 mV, never settles | run stops | run stops | open |
-| startup | <= 16 cycles | run stops | common modes -50 and -41 mV, never settles | 4 cycles | open |
-| power | <= 1.0 uW | 0.732 uW (VDD 0.726, VDDH 0.005) | | | met |
+| dc_accuracy, +1/2 of full scale | <= 2% of FS | 0.048% (mean 0.50048) | run stops at 904 of 1181 us | run stops at 981 of 1181 us | open |
+| dc_negative, -3/4 of full scale | <= 2% of FS | 0.048% (mean -0.75048) | | | met |
+| wakeup | <= 16 cycles | common modes -33 and -32 mV, never settles | common modes -50 and -42 mV, never settles | run stops | open |
+| startup | <= 16 cycles | common modes -33 and -32 mV, never settles | common modes -50 and -41 mV, never settles | 4 cycles | open |
+| power | <= 1.0 uW | 0.731 uW (VDD 0.726, VDDH 0.005) | | | met |
 | powerdown | <= 20 nA | | | 2.84 nA | met |
 | int1_gain | >= 60 dB | 57.0 dB | 53.3 dB | run stops | open |
 | int1_gain_mismatch, 10 samples | >= 60 dB | 56.2 to 58.6 dB (9 runs), one run stops | | | open |
@@ -49,7 +49,7 @@ ff, 0.55 V, 1.32 V, 70 C. Every bench first runs the trim search at 0.5 V and 27
 
 "Run stops" means that ngspice ended the transient with "timestep too small" before the bench's
 last cycle, so the row has no figure there; the design notes say what is known of the cause.
-Beside the rows, the dc bench at typical prints INT1 and INT2 peaks of 13.3 and 8.0 mV a side,
+Beside the rows, the dc bench at typical prints INT1 and INT2 peaks of 12.5 and 7.3 mV a side,
 a VDD current of 1454 nA and both common modes 38 to 39 mV below VINV. The int1 bench at typical
 prints tau 0.18 us for A2 in phase 1 and 1.20 us for A1 in phase 2, 30.5 fF on X1, 0.35 fF of
 X1-Y1 residual, a Y1 peak of 22 mV and 33.4 dB of A2 gain.
@@ -97,16 +97,16 @@ eight runs sharing the cores):
 
 | run | time |
 |---|---|
-| CPU per clock cycle of the whole-modulator deck (dc, typical) | 5.3 s |
-| dc, 150 cycles, one corner | 14 min |
-| dc_negative | 13 min |
-| wakeup and startup, 32 cycles | 3 to 4 min |
-| int1, two runs of 40 cycles | 10 to 12 min |
+| CPU per clock cycle of the whole-modulator deck (dc, typical) | 6.2 s |
+| dc, 150 cycles, one corner | 16.5 min |
+| dc_negative | 16 min |
+| wakeup and startup, 32 cycles | 4 to 5 min |
+| int1, two runs of 40 cycles | about 13 min |
 | trim, stability, powerdown | under 1 min each |
-| whole CI run | 29 min |
+| whole CI run | 40 min |
 
-The dc run stays just under the 15-minute budget of one whole-modulator run; about 1000 time
-points a cycle go to the two clock edges. The run has not been timed on a 2-core machine.
+The dc run misses the 15-minute budget of one whole-modulator run by a minute and a half; about
+1000 time points a cycle go to the two clock edges. The run has not been timed on a 2-core machine.
 
 ## Layout of the repository
 

@@ -148,9 +148,9 @@ non-overlap gap of 8 ns at fast.
   the first one checked. Removing one latch device, or wire estimates of 1 fF and 1.05 fF on the
   two latch nodes, carried a slow development deck through 60 us. The cell now has those unequal
   estimates.
-- Other stops remain and are not understood. The typical start-up deck stops at 7.1 us, while VDD
-  ramps through about 0.35 V, and removing the comparator, the clock generator, the DAC or the
-  integrators each lets it through. The fast dc, wakeup and int1 decks, and one typical mismatch
-  sample of int1, stop exactly at the 31st rising clock edge (247.094 us), whatever the input. A
-  fixture with only the sources does not stop there, so it is not a breakpoint of the sources
-  alone.
+- Before that change the typical start-up deck also stopped at 7.1 us, while VDD ramped through
+  about 0.35 V; with it the deck runs to its end (clean-clone CI of commit 7471da9).
+- Other stops remain and are not understood. The fast wakeup and int1 decks, and one typical
+  mismatch sample of int1, stop exactly at the 31st rising clock edge (247.094 us), whatever the
+  input, and the dc decks stop at 904 us (slow) and 981 us (fast) of 1181 us. A fixture with only
+  the sources does not stop at 247 us, so it is not a breakpoint of the sources alone.
