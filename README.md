@@ -23,7 +23,7 @@ away.
 ## Results
 
 Every figure below is from the schematic (the whole macro as transistors, with estimated wire
-loads), in the sign-off run named in the last column. Nothing is drawn or extracted yet, and the
+loads), in the one sign-off run named below. Nothing is drawn or extracted yet, and the
 real-number model does not exist yet. signoff/pending lists every row that is not met, with its
 best figure, and every part that is not built.
 
