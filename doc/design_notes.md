@@ -115,7 +115,7 @@ common-mode loop), which moves no charge on X2.
 At ff, 0.55 V, 70 C the integrator deck stopped with "timestep too small" about 14 ns into a
 falling CLK edge, with CLK near 0.47 V, where the clock generator's input inverter switches.
 Neither trtol, gmin, itl4, rshunt nor a 10 ns maximum step cured it, while CLK edges of 5 ns did.
-The int1 deck uses 5 ns edges.
+The fixture now drives CLK with 5 ns edges for every deck.
 
 ## Stability bench method
 
