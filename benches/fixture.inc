@@ -1,5 +1,7 @@
 * Decks set vin_fs (input, full-scale units), ten (EN rise), supply_t0 and tramp (supply ramp),
 * and instantiate their own xdut. The trim search alters vsup, ven and vclk and puts them back.
+* EN rises at 1.015 us rather than 1 us. With 1 us, the pulse source's period arithmetic rounds
+* the 31st and 125th rising clock edges into the period before, and ngspice stopped there.
 .param tclk = 7.8125u
 .param tedge = 5n
 .param vcm = {vdd/2}

@@ -1,5 +1,5 @@
 Lisdra stability: phase margin of every amplifier loop, differential and common mode, in each clock phase
-.param vin_fs=0 ten=1e-6 supply_t0={vdd} tramp=1e-9 en_t0=0
+.param vin_fs=0 ten=1.015e-6 supply_t0={vdd} tramp=1e-9
 .include $ROOT/benches/fixture.inc
 
 * AMPLIFIER SLICE

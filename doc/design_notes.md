@@ -150,7 +150,13 @@ non-overlap gap of 8 ns at fast.
   estimates.
 - Before that change the typical start-up deck also stopped at 7.1 us, while VDD ramped through
   about 0.35 V; with it the deck runs to its end (clean-clone CI of commit 7471da9).
-- Other stops remain and are not understood. The fast wakeup and int1 decks, and one typical
-  mismatch sample of int1, stop exactly at the 31st rising clock edge (247.094 us), whatever the
-  input, and the dc decks stop at 904 us (slow) and 981 us (fast) of 1181 us. A fixture with only
-  the sources does not stop at 247 us, so it is not a breakpoint of the sources alone.
+- The fast wakeup and int1 decks, and one typical mismatch sample of int1, stopped exactly at the
+  31st rising clock edge (247.094 us), whatever the input, and the fast dc deck at 981 us, the
+  125th edge. Both are edges where ngspice's pulse source rounds into the previous period: with
+  EN at 1 us the clock's delay is 4.906 us, and (t - delay)/period at the breakpoint computes to
+  30.999999999999996 and 124.99999999999999 in double precision, so floor() picks the period
+  before. Both stops fall on exactly those edges with a timestep of 6e-20 s, and moving the delay
+  removes them, so we take the rounding to be the cause. Fix: EN rises at 1.015 us in
+  every deck (13 ns in the start-up deck), a delay whose first 400 edges all compute to whole
+  periods. The fast wakeup deck that stopped at 247 us then ran its 32 cycles (3 cycles to wake).
+- The slow dc deck stopped at 904 us, which is no clock edge, and is not understood yet.
