@@ -1,7 +1,5 @@
 * Decks set vin_fs (input, full-scale units), ten (EN rise), supply_t0 and tramp (supply ramp),
-* and instantiate their own xdut. The trim search alters vsup, ven and vclk and puts them back.
-* EN rises at 1.015 us rather than 1 us. With 1 us, the pulse source's period arithmetic rounds
-* the 31st and 125th rising clock edges into the period before, and ngspice stopped there.
+* and instantiate their own xdut. The trim search alters vsup, ven and vclkgate and puts them back.
 .param tclk = 7.8125u
 .param tedge = 5n
 .param vcm = {vdd/2}
@@ -27,7 +25,12 @@ vinn vinn_s 0 dc {vcm - vin_diff/2}
 rinn vinn_s vinn 1k
 
 * CLOCK AND ENABLE
-vclk clk_src 0 pulse(0 {vddh} {ten + tclk/2} {tedge} {tedge} {tclk/2 - tedge} {tclk})
+* The clock is a piecewise-linear wave with every edge written out, because a periodic pulse
+* source rounds some edges into the period before and ngspice then stopped with "timestep too
+* small". vclkgate stops it for the trim search and vclkhold sets a held level.
+.include clock_wave.inc
+vclkgate clk_gate 0 dc 1
+bclk clk_src 0 v = {vddh} * v(clk_wave) * v(clk_gate)
 vclkhold clk_s clk_src dc 0
 rclk clk_s clk 1k
 ven en_s 0 pulse(0 {vddh} {ten} 20n 20n 1 2)

@@ -9,16 +9,16 @@ Lisdra int1: CDS integrator effective gain with the feedback toggling every cycl
 * by block. INT2 has no loop around it here and rails, and the comparator on railed inputs stopped
 * the slow-corner transient (timestep too small), so its input is left to the wire estimate.
 .subckt int1_slice VDD VDDH VSS VINP VINN VREFP VREFN CLK EN TRIM0 TRIM1 TRIM2 TRIM3 Q QN DOUT IMON
-xheader VDD VDDH VSS EN TRIM0 TRIM1 TRIM2 TRIM3 VDDA VDDR VDDD header
-xreplica VDDR IMON VSS replica
+xheader VDD VDDH VSS EN TRIM0 TRIM1 TRIM2 TRIM3 VDDA VDDR VDDD WELL WELLR header
+xreplica VDDR IMON VSS WELLR replica
 vmeter_bias VDDA VDDA_BIAS dc 0
-xbias VDDA_BIAS VSS VINV bias
+xbias VDDA_BIAS VSS VINV WELL bias
 xclock CLK P1 P2 P1E P2E STROBE VDDD VSS clock_gen
 xbooster P1 P2 P1E P2E P1B P2B P1EB P2EB VBOOST VDDD VSS booster
 vmeter_int1 VDDA VDDA_INT1 dc 0
-xint1 VINP VINN VFBP VFBN X1P X1N VINV VDDA_INT1 VSS P1B P2B P1EB P2EB int1
+xint1 VINP VINN VFBP VFBN X1P X1N VINV VDDA_INT1 VSS P1B P2B P1EB P2EB WELL int1
 vmeter_int2 VDDA VDDA_INT2 dc 0
-xint2 X1P X1N VFBP VFBN X2P X2N VINV VDDA_INT2 VSS P1B P2B P1EB P2EB int2
+xint2 X1P X1N VFBP VFBN X2P X2N VINV VDDA_INT2 VSS P1B P2B P1EB P2EB WELL int2
 xdac Q QN VFBP VFBN VREFP VREFN VDDD VSS dac
 xshifter Q QN EN DOUT VDDD VDDH VSS level_shifter
 cw_x1p X1P VSS 5f
@@ -57,7 +57,7 @@ vprobe_vinv vinv_probe 0 dc 0
 vprobe_x1 x1_probe vinv_probe pulse(-10m 10m 0 200n 200n 1p 400n)
 vprobe_y1p y1p_probe vinv_probe dc 0
 vprobe_y1n y1n_probe vinv_probe dc 0
-xprobe_a1 x1_probe vinv_probe y1p_probe y1n_probe vdda_probe 0 inv_amp units=2
+xprobe_a1 x1_probe vinv_probe y1p_probe y1n_probe vdda_probe 0 vdda_probe inv_amp units=2
 xprobe_q y1n_probe x1_probe y1n_probe vdda_probe sg13_lv_pmos w=10.6u l=0.13u ng=2 ad=1.8p as=1.8p pd=11.3u ps=11.3u
 xprobe_s1 vinv_probe 0 x1_probe 0 sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xprobe_s2 vinv_probe 0 x1_probe 0 sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u

@@ -1,5 +1,5 @@
 Lisdra power: both rails converting after wake-up
-.param vin_fs=0.5 ten=1.015e-6 supply_t0={vdd} tramp=1e-9 cycles=40
+.param vin_fs=0.5 ten=1e-6 supply_t0={vdd} tramp=1e-9 cycles=40
 .csparam cycles_c = {cycles}
 .include $ROOT/benches/modulator.inc
 .include $ROOT/benches/trim_search.inc

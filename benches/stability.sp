@@ -1,5 +1,5 @@
 Lisdra stability: phase margin of every amplifier loop, differential and common mode, in each clock phase
-.param vin_fs=0 ten=1.015e-6 supply_t0={vdd} tramp=1e-9
+.param vin_fs=0 ten=1e-6 supply_t0={vdd} tramp=1e-9
 .include $ROOT/benches/fixture.inc
 
 * AMPLIFIER SLICE
@@ -8,11 +8,11 @@ Lisdra stability: phase margin of every amplifier loop, differential and common 
 * bench. The decision goes through the level shifter to DOUT as in the macro.
 .subckt stability_slice VDD VDDH VSS VINP VINN VREFP VREFN EN TRIM0 TRIM1 TRIM2 TRIM3 Q QN IMON
 + P1B P2B P1EB P2EB STROBE DOUT
-xheader VDD VDDH VSS EN TRIM0 TRIM1 TRIM2 TRIM3 VDDA VDDR VDDD header
-xreplica VDDR IMON VSS replica
-xbias VDDA VSS VINV bias
-xint1 VINP VINN VFBP VFBN X1P X1N VINV VDDA VSS P1B P2B P1EB P2EB int1
-xint2 X1P X1N VFBP VFBN X2P X2N VINV VDDA VSS P1B P2B P1EB P2EB int2
+xheader VDD VDDH VSS EN TRIM0 TRIM1 TRIM2 TRIM3 VDDA VDDR VDDD WELL WELLR header
+xreplica VDDR IMON VSS WELLR replica
+xbias VDDA VSS VINV WELL bias
+xint1 VINP VINN VFBP VFBN X1P X1N VINV VDDA VSS P1B P2B P1EB P2EB WELL int1
+xint2 X1P X1N VFBP VFBN X2P X2N VINV VDDA VSS P1B P2B P1EB P2EB WELL int2
 xdac Q QN VFBP VFBN VREFP VREFN VDDD VSS dac
 xcomparator X2P X2N STROBE DECISION DECISIONN VDDD VSS comparator
 xshifter DECISION DECISIONN EN DOUT VDDD VDDH VSS level_shifter

@@ -8,7 +8,7 @@ set corner_temp = $temp
 option temp=27
 alter @vsup[pwl] = [ 0 0 2u 0.5 ]
 alter @ven[pulse] = [ $&vddh_c $&vddh_c 0 20n 20n 1 2 ]
-alter @vclk[pulse] = [ 0 0 0 20n 20n 1 2 ]
+alter vclkgate dc = 0
 
 set best_code = 0
 set best_error = 1
@@ -55,10 +55,8 @@ echo "trim_vddr = $&search_vddr"
 destroy all
 
 * BACK TO THE CORNER
-let clock_start = ten_c + tclk_c / 2
-let clock_high = tclk_c / 2 - tedge_c
 alter @vsup[pwl] = [ 0 $&supply_t0_c $&tramp_c $&vdd_c ]
 alter @ven[pulse] = [ 0 $&vddh_c $&ten_c 20n 20n 1 2 ]
-alter @vclk[pulse] = [ 0 $&vddh_c $&clock_start $&tedge_c $&tedge_c $&clock_high $&tclk_c ]
+alter vclkgate dc = 1
 option temp=$corner_temp
 .endc

@@ -1,5 +1,5 @@
 * Two-stage CDS integrator with hold capacitor
-.subckt int1 VINP VINN VFBP VFBN OUTP OUTN VINV VDDA VSS P1B P2B P1EB P2EB
+.subckt int1 VINP VINN VFBP VFBN OUTP OUTN VINV VDDA VSS P1B P2B P1EB P2EB WELL
 
 * P SIDE CAPACITORS
 * Top plates face the virtual grounds X1 and X2.
@@ -35,7 +35,7 @@ xhvn HOLDTOPN P2EB VINV VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u
 xhx1n HOLDTOPN P1EB X1N VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * FIRST AMPLIFIER
-xa1 X1P X1N Y1P Y1N VDDA VSS inv_amp units=2 $ about 1 uS a side, settling is not critical here
+xa1 X1P X1N Y1P Y1N VDDA VSS WELL inv_amp units=2 $ about 1 uS a side, settling is not critical here
 
 * NEUTRALIZATION
 * Cross-coupled PMOS with drain and source on the opposite output. Their two overlaps cancel the
@@ -44,7 +44,7 @@ xqp Y1N X1P Y1N VDDA sg13_lv_pmos w=10.6u l=0.13u ng=2 ad=1.8p as=1.8p pd=11.3u 
 xqn Y1P X1N Y1P VDDA sg13_lv_pmos w=10.6u l=0.13u ng=2 ad=1.8p as=1.8p pd=11.3u ps=11.3u
 
 * SECOND AMPLIFIER
-xa2 X2P X2N OUTP OUTN VDDA VSS inv_amp units=60 $ settling with CT, CF, C_S2A and its own gates
+xa2 X2P X2N OUTP OUTN VDDA VSS WELL inv_amp units=60 $ settling with CT, CF, C_S2A and its own gates
 
 * GATE LEAKAGE COMPENSATION
 * Edge tunnelling from A2's gates to its drains acts as a resistor across CF and leaks about 7e-4

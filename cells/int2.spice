@@ -1,5 +1,5 @@
 * Parasitic-insensitive integrator, inverting for both inputs
-.subckt int2 INP INN VFBP VFBN OUTP OUTN VINV VDDA VSS P1B P2B P1EB P2EB
+.subckt int2 INP INN VFBP VFBN OUTP OUTN VINV VDDA VSS P1B P2B P1EB P2EB WELL
 
 * P SIDE CAPACITORS
 xcap RIGHTAP LEFTAP cap_cmim w=23.05u l=23.05u $ 0.8 pF, c1 = 1/2
@@ -34,7 +34,7 @@ xtbn RIGHTBN P2EB XN VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u 
 xshort LEFTBP P2B LEFTBN VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * AMPLIFIER
-xamp XP XN OUTP OUTN VDDA VSS inv_amp units=10 $ settles in about 4 tau at ss, 0.45 V, 0 C
+xamp XP XN OUTP OUTN VDDA VSS WELL inv_amp units=10 $ settles in about 4 tau at ss, 0.45 V, 0 C
 
 * COMMON-MODE FEEDBACK
 * Sensed while the output settles and returned through C_S2A's right plates while they sample, so

@@ -2,9 +2,9 @@
 .subckt lisdra VDD VDDH VSS VINP VINN VREFP VREFN CLK EN TRIM0 TRIM1 TRIM2 TRIM3 DOUT IMON
 
 * POWER
-xheader VDD VDDH VSS EN TRIM0 TRIM1 TRIM2 TRIM3 VDDA VDDR VDDD header
-xreplica VDDR IMON VSS replica
-xbias VDDA VSS VINV bias
+xheader VDD VDDH VSS EN TRIM0 TRIM1 TRIM2 TRIM3 VDDA VDDR VDDD WELL WELLR header
+xreplica VDDR IMON VSS WELLR replica
+xbias VDDA VSS VINV WELL bias
 
 * CLOCKS
 xclock CLK P1 P2 P1E P2E STROBE VDDD VSS clock_gen
@@ -12,8 +12,8 @@ xbooster P1 P2 P1E P2E P1B P2B P1EB P2EB VBOOST VDDD VSS booster
 
 * LOOP
 * INT2 inverts both paths, so its positive input takes X1P.
-xint1 VINP VINN VFBP VFBN X1P X1N VINV VDDA VSS P1B P2B P1EB P2EB int1
-xint2 X1P X1N VFBP VFBN X2P X2N VINV VDDA VSS P1B P2B P1EB P2EB int2
+xint1 VINP VINN VFBP VFBN X1P X1N VINV VDDA VSS P1B P2B P1EB P2EB WELL int1
+xint2 X1P X1N VFBP VFBN X2P X2N VINV VDDA VSS P1B P2B P1EB P2EB WELL int2
 xcomparator X2P X2N STROBE Q QN VDDD VSS comparator
 xdac Q QN VFBP VFBN VREFP VREFN VDDD VSS dac
 xshifter Q QN EN DOUT VDDD VDDH VSS level_shifter

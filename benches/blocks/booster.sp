@@ -16,7 +16,7 @@ vclk clk_s 0 pulse(0 {vddh} {ten + tclk/2} 20n 20n {tclk/2 - 20n} {tclk})
 rclk clk_s clk 1k
 
 * SUPPLY AND PHASES FROM THEIR OWN CELLS
-xheader vdd vddh 0 en 0 0 0 0 vdda vddr vddd header
+xheader vdd vddh 0 en 0 0 0 0 vdda vddr vddd well wellr header
 xclock clk p1 p2 p1e p2e strobe vddd 0 clock_gen
 
 * DEVICE UNDER TEST

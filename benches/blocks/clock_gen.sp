@@ -16,7 +16,7 @@ vclk clk_s 0 pulse(0 {vddh} {ten + tclk/2} 20n 20n {tclk/2 - 20n} {tclk})
 rclk clk_s clk 1k
 
 * SUPPLY FROM ITS OWN CELL
-xheader vdd vddh 0 en 0 0 0 0 vdda vddr vddd header
+xheader vdd vddh 0 en 0 0 0 0 vdda vddr vddd well wellr header
 cvdda vdda 0 2p
 
 * DEVICE UNDER TEST

@@ -25,8 +25,8 @@ rtrim3 trim3_s trim3 1k
 vimon imon 0 dc 0
 
 * DEVICE UNDER TEST AND ITS LOADS
-xdut vdd vddh 0 en trim0 trim1 trim2 trim3 vdda vddr vddd header
-xreplica vddr imon 0 replica
+xdut vdd vddh 0 en trim0 trim1 trim2 trim3 vdda vddr vddd well wellr header
+xreplica vddr imon 0 wellr replica
 xclock clk p1 p2 p1e p2e strobe vddd 0 clock_gen
 xbooster p1 p2 p1e p2e p1b p2b p1eb p2eb vboost vddd 0 booster
 cp1b p1b 0 0.2p
@@ -38,7 +38,7 @@ cp2eb p2eb 0 0.2p
 * The 136 amplifier unit inverters and the two bias units, diode-connected as they stand
 * with the clock stopped near their trip points.
 xloadn load load 0 0 sg13_lv_nmos w=69u l=2u ng=138 ad=13.8p as=13.8p pd=193u ps=193u
-xloadp load load vdda vdda sg13_lv_pmos w=1380u l=0.3u ng=138 ad=276p as=276p pd=2900u ps=2900u
+xloadp load load vdda well sg13_lv_pmos w=1380u l=0.3u ng=138 ad=276p as=276p pd=2900u ps=2900u
 cvdda vdda 0 2p
 
 .csparam vddh_c = {vddh}

@@ -152,11 +152,12 @@ non-overlap gap of 8 ns at fast.
   about 0.35 V; with it the deck runs to its end (clean-clone CI of commit 7471da9).
 - The fast wakeup and int1 decks, and one typical mismatch sample of int1, stopped exactly at the
   31st rising clock edge (247.094 us), whatever the input, and the fast dc deck at 981 us, the
-  125th edge. Both are edges where ngspice's pulse source rounds into the previous period: with
-  EN at 1 us the clock's delay is 4.906 us, and (t - delay)/period at the breakpoint computes to
-  30.999999999999996 and 124.99999999999999 in double precision, so floor() picks the period
-  before. Both stops fall on exactly those edges with a timestep of 6e-20 s, and moving the delay
-  removes them, so we take the rounding to be the cause. Fix: EN rises at 1.015 us in
-  every deck (13 ns in the start-up deck), a delay whose first 400 edges all compute to whole
-  periods. The fast wakeup deck that stopped at 247 us then ran its 32 cycles (3 cycles to wake).
+  125th edge, each with a timestep of 6e-20 s. ngspice's pulse source finds its place in the
+  period with floor((t - delay)/period), and at those two edges the quotient computes to
+  30.999999999999996 and 124.99999999999999, so the source asks for its next breakpoint a few
+  ulps ahead of the one it sits on. Moving EN to 1.015 us carried the fast wakeup deck past
+  247 us, but the fast dc deck then stopped at the 62nd edge, because the breakpoint times also
+  pick up rounding as the transient steps onto them. Fix: the clock is a piecewise-linear wave
+  with every corner written as its own expression of ten, tclk and tedge (benches/clock_wave.inc,
+  written by scripts/clock_wave.tcl), gated by a DC source for the trim search.
 - The slow dc deck stopped at 904 us, which is no clock edge, and is not understood yet.
