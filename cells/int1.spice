@@ -52,9 +52,34 @@ xa2 X2P X2N OUTP OUTN VDDA VSS WELL inv_amp units=60 $ settling with CT, CF, C_S
 * cancel it (and A2's gate-drain overlap). They are 5.3% wider than half of A2's PMOS so that they
 * also return the gate-source tunnelling seen through A2's gain, which is otherwise the largest
 * leak left. At ss and 0 C the excess slightly overshoots it (retention 1 + 2e-6 a cycle).
-* What remains is a common-mode conductance between X2 and OUT, which holds A2's output common
-* mode. A switched CMFB is left out on purpose, because any charge it returns to X2 carries A2's
-* input error and leaks the state at the same rate as it corrects the common mode.
 xqxp OUTN X2P OUTN VDDA sg13_lv_pmos w=316u l=0.13u ng=32 ad=53.7p as=53.7p pd=337.4u ps=337.4u
 xqxn OUTP X2N OUTP VDDA sg13_lv_pmos w=316u l=0.13u ng=32 ad=53.7p as=53.7p pd=337.4u ps=337.4u
+
+* COMMON-MODE LOOP
+* The CDS loop conserves the common-mode charge on CF, so OUT's common mode keeps whatever the
+* supply ramp left there. A3 integrates OUT's common mode against VINV once a cycle and drives
+* both X2 nodes through CCM, which moves OUT's common mode by CCM/CF of each step without taking
+* charge on or off X2. Returning charge into X1, X2 or CT's plates would instead carry the
+* amplifiers' input error into the state, or be undone by the CDS a cycle later.
+xsensep SENSETOPP SENSEBOTP cap_cmim w=8.16u l=8.16u $ 100 fF, loop gain (2 CSENSE/CINT)(CCM/CF) = 1
+xsensen SENSETOPN SENSEBOTN cap_cmim w=8.16u l=8.16u
+xcint CMSUM CONTROL cap_cmim w=8.16u l=8.16u $ 100 fF
+xccmp X2P CONTROL cap_cmim w=29.15u l=29.15u $ 1.28 pF, half of CF so CONTROL moves 2x the error
+xccmn X2N CONTROL cap_cmim w=29.15u l=29.15u
+
+* sense OUT in phase 2, bottom-plate sampled
+xsop SENSEBOTP P2B OUTP VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xson SENSEBOTN P2B OUTN VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xstvp SENSETOPP P2EB VINV VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xstvn SENSETOPN P2EB VINV VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+
+* dump into A3's input in phase 1
+xsbvp SENSEBOTP P1B VINV VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xsbvn SENSEBOTN P1B VINV VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xstsp SENSETOPP P1EB CMSUM VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xstsn SENSETOPN P1EB CMSUM VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+
+* A3
+xa3n CONTROL CMSUM VSS VSS sg13_lv_nmos w=2u l=2u ng=4 ad=0.68p as=0.68p pd=4.72u ps=4.72u $ four units of A1's inverter, so it trips at VINV
+xa3p CONTROL CMSUM VDDA WELL sg13_lv_pmos w=40u l=0.3u ng=4 ad=13.6p as=13.6p pd=42.72u ps=42.72u $ settles the 2.6 pF of CCM within a cycle
 .ends int1

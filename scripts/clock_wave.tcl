@@ -13,4 +13,13 @@ for {set k 0} {$k < $periods} {incr k} {
     puts $channel "+ {$start} 0 {$start + tedge} 1 {$start + tclk/2} 1 {$start + tclk/2 + tedge} 0"
 }
 puts $channel "+ )"
+
+# a level that flips 0.3 us after every rising edge, for decks that drive the DAC themselves
+puts $channel "vtogglewave toggle_wave 0 pwl(0 0"
+for {set k 0} {$k < $periods} {incr k} {
+    set flip "ten + tclk/2 + 0.3u + $k*tclk"
+    set from [expr {$k % 2}]
+    puts $channel "+ {$flip} $from {$flip + 20n} [expr {1 - $from}]"
+}
+puts $channel "+ )"
 close $channel
