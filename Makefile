@@ -1,9 +1,23 @@
 SIGNOFF ?= signoff
 CONFIG := signoff/lisdra.toml
 
-.PHONY: all test unit signoff convert lock clean crossings
+.PHONY: all test unit signoff convert lock clean crossings layout layout-png
 
 all: test
+
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+
+# the drawn INT1, read by signoff/cds_integrator.toml and signoff/lisdra.toml
+layout: build/layout/int1.gds
+
+build/layout/int1.gds: layout/int1.tcl
+	mkdir -p build
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/int1.tcl > build/layout.log 2>&1 || { tail -20 build/layout.log; exit 1; }
+
+# the picture in doc/
+layout-png: build/layout/int1.gds
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/int1.gds doc/int1_layout.png 1200
 
 # the copied limits must equal the locked ones
 lock:
@@ -12,9 +26,12 @@ lock:
 unit:
 	tclsh tests/all.tcl
 
-signoff:
+# every configuration in signoff/, each on its own
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+signoff: layout
 	cat signoff/pending
-	$(SIGNOFF) run $(CONFIG)
+	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 test: unit signoff
 

@@ -3,10 +3,10 @@
 
 * P SIDE CAPACITORS
 * Top plates face the virtual grounds X1 and X2.
-xcsp X1P SAMPLEP cap_cmim w=7.25u l=7.25u $ 80 fF, a1 = Cs/CF = 1/32
-xctp TRANSTOPP TRANSBOTP cap_cmim w=29.15u l=29.15u $ 1.28 pF
-xchp HOLDTOPP Y1P cap_cmim w=29.15u l=29.15u $ 1.28 pF
-xcfp X2P OUTP cap_cmim w=41.26u l=41.26u $ 2.56 pF
+xcsp X1P SAMPLEP cap_cmim w=7.25u l=7.25u $ one 79 fF unit, a1 = Cs/CF = 1/32
+xctp TRANSTOPP TRANSBOTP cap_cmim w=29u l=29u $ 1.26 pF, 16 units of the array
+xchp HOLDTOPP Y1P cap_cmim w=29u l=29u $ 1.26 pF, 16 units
+xcfp X2P OUTP cap_cmim w=29u l=58u $ 2.52 pF, 32 units
 
 * P SIDE SWITCHES
 xinp SAMPLEP P2B VINP VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
@@ -20,9 +20,9 @@ xhx1p HOLDTOPP P1EB X1P VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.6
 
 * N SIDE CAPACITORS
 xcsn X1N SAMPLEN cap_cmim w=7.25u l=7.25u
-xctn TRANSTOPN TRANSBOTN cap_cmim w=29.15u l=29.15u
-xchn HOLDTOPN Y1N cap_cmim w=29.15u l=29.15u
-xcfn X2N OUTN cap_cmim w=41.26u l=41.26u
+xctn TRANSTOPN TRANSBOTN cap_cmim w=29u l=29u
+xchn HOLDTOPN Y1N cap_cmim w=29u l=29u
+xcfn X2N OUTN cap_cmim w=29u l=58u
 
 * N SIDE SWITCHES
 xinn SAMPLEN P2B VINN VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
@@ -61,11 +61,11 @@ xqxn OUTP X2N OUTP VDDA sg13_lv_pmos w=316u l=0.13u ng=32 ad=53.7p as=53.7p pd=3
 * both X2 nodes through CCM, which moves OUT's common mode by CCM/CF of each step without taking
 * charge on or off X2. Returning charge into X1, X2 or CT's plates would instead carry the
 * amplifiers' input error into the state, or be undone by the CDS a cycle later.
-xsensep SENSETOPP SENSEBOTP cap_cmim w=8.16u l=8.16u $ 100 fF, loop gain (2 CSENSE/CINT)(CCM/CF) = 1
-xsensen SENSETOPN SENSEBOTN cap_cmim w=8.16u l=8.16u
-xcint CMSUM CONTROL cap_cmim w=8.16u l=8.16u $ 100 fF
-xccmp X2P CONTROL cap_cmim w=29.15u l=29.15u $ 1.28 pF, half of CF so CONTROL moves 2x the error
-xccmn X2N CONTROL cap_cmim w=29.15u l=29.15u
+xsensep SENSETOPP SENSEBOTP cap_cmim w=7.25u l=7.25u $ one unit, loop gain (2 CSENSE/CINT)(CCM/CF) = 1
+xsensen SENSETOPN SENSEBOTN cap_cmim w=7.25u l=7.25u
+xcint CMSUM CONTROL cap_cmim w=7.25u l=7.25u $ one unit
+xccmp X2P CONTROL cap_cmim w=29u l=29u $ 16 units, half of CF so CONTROL moves 2x the error
+xccmn X2N CONTROL cap_cmim w=29u l=29u
 
 * sense OUT in phase 2, bottom-plate sampled
 xsop SENSEBOTP P2B OUTP VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
