@@ -50,8 +50,9 @@ crossings: $(addprefix build/crossings/,$(addsuffix .done,$(CROSSING_BENCHES)))
 build/crossings/%.done:
 	mkdir -p build/crossings
 	for corner in $(CROSSING_CORNERS); do \
-	    $(SIGNOFF) sim $(CROSSINGS) $* --corner $$corner --samples 0 > build/crossings/$*.$$corner.log 2>&1 \
-	        || echo "$* $$corner: exit $$?" >> build/crossings/failures.txt; \
+	    $(SIGNOFF) sim $(CROSSINGS) $* --corner $$corner --samples 0 $(if $(filter trim,$*),--at vdd=0.5 --at temp=27) \
+	        > build/crossings/$*.$$corner.log 2>&1 || echo "$* $$corner: exit $$?" >> build/crossings/failures.txt; \
+	    rm -rf build/crossings/$*.$$corner.runs; cp -r build/signoff/crossings.sim.$*/spec build/crossings/$*.$$corner.runs; \
 	done
 	touch $@
 

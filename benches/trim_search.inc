@@ -4,7 +4,6 @@
 * hides the vectors of the last one.
 .save i(vimon) v(xdut.vdda) v(xdut.vddr)
 .control
-set corner_temp = $temp
 option temp=27
 alter @vsup[pwl] = [ 0 0 2u 0.5 ]
 alter @ven[pulse] = [ $&vddh_c $&vddh_c 0 20n 20n 1 2 ]
@@ -55,8 +54,16 @@ echo "trim_vddr = $&search_vddr"
 destroy all
 
 * BACK TO THE CORNER
-alter @vsup[pwl] = [ 0 $&supply_t0_c $&tramp_c $&vdd_c ]
-alter @ven[pulse] = [ 0 $&vddh_c $&ten_c 20n 20n 1 2 ]
-alter vclkgate dc = 1
-option temp=$corner_temp
+* reset puts back every source and the corner's temperature, and clears what the devices kept
+* from the search. Restoring the sources by alter alone left a slow-corner conversion that
+* stopped with every node NaN 1 us after the first clock edge.
+reset
+let level0 = vddh_c * ($best_code - 2 * floor($best_code / 2))
+let level1 = vddh_c * (floor($best_code / 2) - 2 * floor($best_code / 4))
+let level2 = vddh_c * (floor($best_code / 4) - 2 * floor($best_code / 8))
+let level3 = vddh_c * floor($best_code / 8)
+alter vtrim0 dc = $&level0
+alter vtrim1 dc = $&level1
+alter vtrim2 dc = $&level2
+alter vtrim3 dc = $&level3
 .endc

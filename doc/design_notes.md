@@ -97,18 +97,52 @@ development deck (VDDA forced to 0.33 V, ideal phases) then gave 66 dB at tt.
 ## INT1's output common mode has no restoring force
 
 A switched CMFB on INT1 cannot shrink the common-mode error 2x a cycle without leaking the
-differential state. Charge returned through CT's bottom plates is recycled by A1 like any CDS
-error, and the error then shrinks a cycle by 1 - (CT/CF) Cm/(Cm + CT) at best, above 0.5 for any
-sense capacitance Cm. Charge returned into X2 carries A2's input error and leaks about Cc/(A CF)
-of the state a cycle, which limits Cc to about 4 fF for 60 dB. A trial CMFB of 1.28 pF on CT's
-bottom plates settled at -24.5 mV instead of -33.7 mV and doubled Y1's peak, so it was dropped.
+differential state. Charge returned into X2 carries A2's input error and leaks about Cc/(A CF)
+of the state a cycle, which limits Cc to about 4 fF for 60 dB. Charge returned through CT's
+bottom plates does not work either: CT's phase-1 charge comes back through X1 in phase 2, so the
+common-mode charge it moves into CF is the difference of two cycles, and one eigenvalue of the
+common-mode loop is exactly 1 (hand analysis, confirmed by a trial of 1.28 pF sense capacitors
+on CT's bottom plates, which settled at -24.5 mV instead of -33.7 mV and doubled Y1's peak).
 
-INT1 therefore has no switched CMFB, and its output common mode is held only by the tunnelling
-conductance between X2 and OUT, with a time constant of hundreds of cycles. From rest it sits
-33 to 39 mV below VINV at typical after 40 to 150 cycles (int1, dc and wakeup decks), which also
-pulls INT2's common mode 32 to 38 mV low through C_S2A. The wake-up row needs both within 20 mV,
-so it stays open. The next fix to try holds OUT through A2's own bias (well bias of A2 set by a
-common-mode loop), which moves no charge on X2.
+Without a loop the output common mode was held only by the tunnelling conductance between X2
+and OUT. From rest it sat 33 to 39 mV below VINV at typical (int1, dc and wakeup decks), which
+pulled INT2's common mode as low through C_S2A, so the wake-up count never closed.
+
+Fix: a common-mode loop that moves no charge on or off X2. Two sense capacitors sample OUTP and
+OUTN against VINV in phase 2 and dump into A3, a four-unit inverter integrator with one unit
+capacitor of feedback, in phase 1. A3 drives X2P and X2N through CCM (16 units each, half of
+CF), which shifts OUT's common mode by CCM/CF of each step of A3's output. The loop gain is
+(2 Csense/Cint)(CCM/CF) = 1. A first loop with A3 at two units and 60 fF sense capacitors shrank
+the error only 0.77 a cycle, because A3 did not settle its 2.6 pF load in a phase. With four
+units the wakeup deck at typical closed in 3 cycles, with INT1 and INT2 at -3.1 and -1.6 mV; the
+error shrank 0.74, 0.64, 0.59 and 0.55 a cycle from cycle 4. CCM on X2 raised A2's time
+constant in phase 1 from 0.18 to 0.26 us at typical (int1 deck).
+
+## Inverter gain at the fast corner
+
+With the code held from 27 C, VDDA fell to about 0.15 V at ff, 0.55 V and 70 C, where one unit
+inverter reached only 17.9 dB at its trip point (header block deck and a development gain deck).
+Well bias alone did not help: with every PMOS well at VDDH a model of the header gave VDDA
+0.345 V but a trip point of 0.087 V, because at a held current the diode-connected NMOS sets the
+trip point, and the gain is limited by the NMOS's drain voltage of about 2.5 kT/q. Sag fingers
+alone (diode-connected PMOS from VDD to VDDA, whose current rises as VDDA sags and with
+temperature) passed 3.0 uA at ff and 27 C even at code 0, against a 1.23 uA target, which broke
+the trim. Decoding code 3 as fast moved typical from code 3 to 4.
+
+Fix: only a fast process keeps a code of 0 to 2, so a decode on VDDH turns on both parts in those
+codes alone. The PMOS wells of A1, A2, A3, INT2, the bias cell and the replica go to VDDH (the
+replica's follow its own slice), and the sag fingers, with a 1/8 copy on the replica slice, come
+on. The header block deck then gave VDDA 0.383 V at fast with code 1 held and 29.7 dB for one
+inverter at its trip point. The trim bench kept codes 3, 10 and 1 with replica errors of 7.1,
+2.7 and 7.9%; the powerdown deck gave 3.5 nA at fast. The sag fingers' bulk is their switched
+source, because with the bulk on VDD they leaked 0.21 nA in power-down. The replica draws 585 nA
+at the fast corner, 3.7 times its target, which no row limits.
+
+At fast, VINV is then only 0.111 V of VDDA 0.381 V, because the reverse-biased PMOS well weakens
+the PMOS. INT2's loaded gain (int2_gain deck) is 29.5 dB at zero swing but 25.9 dB at +-35 mV a
+side, where the low side leaves the NMOS about 2.6 kT/q, just under the 26 dB that the second
+plan reading asks for. A lower well voltage would trade VDDA for a higher trip point, and was
+not tried.
 
 ## Fast-corner stop at a slow clock edge
 
@@ -160,4 +194,12 @@ non-overlap gap of 8 ns at fast.
   pick up rounding as the transient steps onto them. Fix: the clock is a piecewise-linear wave
   with every corner written as its own expression of ten, tclk and tedge (benches/clock_wave.inc,
   written by scripts/clock_wave.tcl), gated by a DC source for the trim search.
-- The slow dc deck stopped at 904 us, which is no clock edge, and is not understood yet.
+- With the written-out clock, the fast dc deck still stopped at 645.6 us, 36 ns after a rising
+  edge and not on a breakpoint, and after the well-bias and common-mode changes the slow dc deck
+  stopped at 5.93 us, again with every node NaN. The slow stop came back only when the trim
+  search ran before the conversion: the same two-cycle conversion with the code preset ran
+  through, and so did one after a temperature change and a short transient alone. Fix: the
+  search ends with `reset`, which puts back every source and the corner's temperature, and then
+  sets the kept code again. The two-cycle slow deck then ran through with VDDA at 0.418 V. Our
+  reading is that the devices kept state from the search's last transient, which started from a
+  powered circuit, but this was not traced inside ngspice.
