@@ -13,7 +13,8 @@ layout: build/layout/int1.gds
 
 build/layout/int1.gds: layout/int1.tcl
 	mkdir -p build
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/int1.tcl > build/layout.log 2>&1 || { tail -20 build/layout.log; exit 1; }
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/int1.tcl > build/layout.log 2>&1 </dev/null
+	@test -s build/layout/int1.gds || { tail -20 build/layout.log; echo "layout/int1.tcl wrote no GDS" >&2; exit 1; }
 
 # the picture in doc/
 layout-png: build/layout/int1.gds
@@ -26,12 +27,21 @@ lock:
 unit:
 	tclsh tests/all.tcl
 
-# every configuration in signoff/, each on its own
+# every configuration in signoff/, run side by side; each log is printed whole once all end
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 signoff: layout
 	cat signoff/pending
-	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
+	mkdir -p build/logs
+	for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    ( $(SIGNOFF) run $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status ) & \
+	done; wait
+	status=0; for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    echo "== signoff run $$config"; cat build/logs/$$name.log; \
+	    [ "$$(cat build/logs/$$name.status)" = 0 ] || status=1; \
+	done; exit $$status
 
 test: unit signoff
 
@@ -41,7 +51,7 @@ convert:
 
 # each block's shortest bench at the crossings of the specification's ranges, outside CI;
 # benches run in parallel under make -j, the corners of one bench one after another
-CROSSINGS := crossings/crossings.toml
+CROSSINGS := crossings/sweep.toml
 CROSSING_CORNERS := ss_cold_vddh_high ff_hot_low_vddh_low ff_hot_low_vddh_high ss_mos_bcs_passives ff_mos_wcs_passives
 CROSSING_BENCHES := comparator_block level_shifter_block dac_block clock_gen_block booster_block header_block trim stability int1 wakeup
 
@@ -52,7 +62,7 @@ build/crossings/%.done:
 	for corner in $(CROSSING_CORNERS); do \
 	    $(SIGNOFF) sim $(CROSSINGS) $* --corner $$corner --samples 0 $(if $(filter trim,$*),--at vdd=0.5 --at temp=27) \
 	        > build/crossings/$*.$$corner.log 2>&1 || echo "$* $$corner: exit $$?" >> build/crossings/failures.txt; \
-	    rm -rf build/crossings/$*.$$corner.runs; cp -r build/signoff/crossings.sim.$*/spec build/crossings/$*.$$corner.runs; \
+	    rm -rf build/crossings/$*.$$corner.runs; cp -r build/signoff/sweep.sim.$*/spec build/crossings/$*.$$corner.runs; \
 	done
 	touch $@
 

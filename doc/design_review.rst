@@ -24,8 +24,9 @@ the item stands in signoff/pending.
        trimmed series conductance of 0.3/12 um units. Slow (settling) and fast (gain, swing) are
        the binding corners.
      - Run: every deck prints trim_code, trim_vdda and trim_vddr after its own search; the trim
-       bench prints them at every process corner. With the code held, VDDA is about 0.42 V at
-       slow and 0.15 V at fast.
+       bench prints them at every process corner, and the int1 bench prints VDDA with the code
+       held at every corner. The fast-process codes (0 to 2) take the inverter wells to VDDH and
+       add sag fingers, which hold VDDA near 0.38 V at fast.
    * - R2
      - high
      - With the clock stopped the amplifiers sit off their trip points, so IMON during the search
@@ -86,13 +87,14 @@ the item stands in signoff/pending.
      - high
      - CT beside CF in phase 1 shares its charge with the accumulator, so A_eff falls to about A^2.
      - CT goes from X2 to VINV in phase 1, so its whole charge enters CF; CF = 2.56 pF.
-     - Run: int1 at typical (57.0 dB) and slow (53.3 dB); the fast run stops before its end. The
-       slope of A_eff against A at two gains is not yet run.
+     - Run: int1 prints aeff_db at every corner (README). The slope of A_eff against A at two
+       gains runs with `make int1-slope` (the int1 bench with slope=1), outside CI.
    * - R13
      - high
      - Capacitance from X1 to ground divides A_eff by (Cs + C_X1)/Cs.
      - One small A1 of two unit inverters a side; top plates on X1; minimum X1 switches.
-     - Run: int1 prints x1_cap_ff beside aeff_db.
+     - Run: int1 prints x1_cap_ff (devices and the estimate) beside aeff_db; the extraction of
+       the drawn INT1 gives X1's wiring, and cds_integrator runs int1 on it.
    * - R14
      - high
      - No bench of the whole modulator had run.
@@ -101,20 +103,24 @@ the item stands in signoff/pending.
    * - R15
      - high
      - Each CMFB of four 0.8 pF capacitors loaded the integrators and leaked the state.
-     - INT2's CMFB is sized from the common-mode error (about 0.25 correction a cycle). INT1 has no
-       switched CMFB, because every charge returned there leaks the state; its output common mode
-       is held by the conductance of A2's compensation devices. Both miss the >= 2x shrink.
-     - Run: int1 prints out_cm_mv; dc and wakeup print int1_cm_mv and int2_cm_mv. Still open.
+     - INT2's CMFB is sized from the common-mode error (about 0.25 correction a cycle). INT1's
+       loop moves no charge on X2: A3 integrates the sensed common mode and drives X2 through
+       CCM, so it cannot leak the differential state through X2. INT1's error shrinks 0.55 to
+       0.74 a cycle in the wakeup deck, short of the 2x a cycle.
+     - Run: int1 prints out_cm_mv and aeff_db with the loop in place; dc and wakeup print
+       int1_cm_mv and int2_cm_mv. The shrink per cycle stays listed in signoff/pending.
    * - R16
      - medium
      - CT's bottom plate on the virtual-ground side moves its parasitic between X1 and X2.
      - Top plates of Cs, CT and CH on the virtual-ground side.
-     - Extracted against schematic A_eff: not yet run (layout not drawn).
+     - Run: int1 on the extracted INT1 (cds_integrator, in CI) against int1 on the schematic
+       (a development run; the README gives both with their runs).
    * - R17
      - high
      - A1's own gate-drain capacitance between X1 and Y1 is never reset.
      - Cross-coupled neutralizing PMOS on A1.
-     - Run: int1 prints x1_y1_residual_ff beside aeff_db.
+     - Run: int1 prints x1_y1_residual_ff beside aeff_db; the extraction adds the wiring
+       residual.
    * - R18
      - high
      - INT2 fed from X1N gives the loop the wrong sign.
@@ -142,9 +148,10 @@ A second reading of the plan raised four more cases.
    * - S1
      - At ff, 0.55 V and 70 C, VDDA near 0.15 V leaves 2.5 kT/q per device, so one inverter
        cannot reach the gain that the first integrator needs, whatever its size.
-     - The int1 bench at fast prints aeff_db, vdda and a2_gain_db. Trim-controlled well bias or a
-       header current that rises with temperature is the escalation, reviewed before it is built.
-     - still open, listed in signoff/pending
+     - Codes 0 to 2, kept only by a fast process, take the inverter wells to VDDH and turn on
+       sag fingers whose current rises as VDDA sags. The int1 bench at fast prints aeff_db,
+       vdda, a2_gain_db and the phases' off levels.
+     - run: int1 at fast (README)
    * - S2
      - A sinc3 decimator of ratio 128 has a gain of 2^21, so a constant-one stream wraps a
        22-bit output to negative full scale.
@@ -154,10 +161,11 @@ A second reading of the plan raised four more cases.
    * - S3
      - The allowed 30 mV comparator offset moves INT2 by 15 mV a side, past the swing over which
        its gain is specified.
-     - Comparator offset from 20 fixed mismatch seeds at tt: 3 sigma 10.2 mV, under 15 mV. The
-       fast corner with that offset applied, and INT2's gain over +-35 mV fed to the model, are
-       not yet run.
-     - still open, listed in signoff/pending
+     - comparator_offset_block over 10 fixed mismatch samples: 3 sigma 7.7, 8.4 and 7.4 mV at
+       typical, slow and fast, under 15 mV. int2_gain: 33.4, 35.6 and 25.9 dB at +-35 mV a side
+       at typical, slow and fast, so the fast corner misses 26 dB by 0.1 dB. Feeding that gain to
+       the model waits for the model.
+     - run at every corner; the fast gain stays listed in signoff/pending
    * - S4
      - A valid strobe every 128 clocks from reset marks the first two sinc3 words, which are
        still filling, as valid.
