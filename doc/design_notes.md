@@ -144,6 +144,24 @@ side, where the low side leaves the NMOS about 2.6 kT/q, just under the 26 dB th
 plan reading asks for. A lower well voltage would trade VDDA for a higher trip point, and was
 not tried.
 
+## Wiring on X1 in the drawn INT1
+
+The first drawing put the Cs units at the centre of the capacitor array and A1 in the long
+transistor row, so each X1 node ran across the routing channel. The extraction gave 86 fF of
+wiring on each X1 (29 fF to VSS, 16 fF to VDDA, 17 fF to Y1), beside Cs of 79 fF, and the int1
+bench on the extracted INT1 gave 51.7 dB at typical against 57.0 dB on the schematic, as the
+divider (Cs + C_X1)/Cs predicts. Before that, tracks that ran the whole 640 um row in list order
+had given 167 fF.
+
+Fix: Cs sits on the array's edge, and A1, its neutralization and the two X1 switches form a
+small mirrored row of their own right under the Cs units, joined by a short Metal4 bus that
+never enters the routing channel. Devices on X1 have their gate contact on top and no gate ring,
+because the ring's Metal1 ran beside every strip (6.4 fF to Y1 and 8.8 fF to VDDA). The
+extraction then gives 12.8 fF on each X1 and 0.23 fF of X1-Y1 wiring residual a side. Two more
+slips were found by DRC and LVS on the way: Magic's `getcell` places a cell's bounding-box corner
+rather than its origin, and `load int1` drew on top of a stale view until the script deleted
+its old output first.
+
 ## Fast-corner stop at a slow clock edge
 
 At ff, 0.55 V, 70 C the integrator deck stopped with "timestep too small" about 14 ns into a
