@@ -26,10 +26,11 @@ xlatchnp LP LN VSS VSS sg13_lv_nmos w=1u l=0.3u ad=0.34p as=0.34p pd=2.68u ps=2.
 xlatchnn LN LP VSS VSS sg13_lv_nmos w=1u l=0.3u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xlatchpp LP LN TOP VDDD sg13_lv_pmos w=2u l=0.3u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xlatchpn LN LP TOP VDDD sg13_lv_pmos w=2u l=0.3u ad=0.68p as=0.68p pd=4.68u ps=4.68u
-* Unequal wire estimates on the latch nodes. Two exactly equal nodes, with exactly equal inputs at
-* the first strobes of the slow corner, stopped ngspice at the balance point; real wires differ.
-cw_lp LP VSS 1f
-cw_ln LN VSS 1.05f
+* Wire estimates on the latch nodes, with the four gates they drive. They differ by 5% because
+* two exactly equal nodes, with exactly equal inputs, stopped ngspice at the balance point. With
+* 1 fF a regenerating latch still stopped whole-macro transients now and then (every node NaN).
+cw_lp LP VSS 5f
+cw_ln LN VSS 5.25f
 
 * LATCH BUFFERS
 xsetp SETN LP VDDD VDDD sg13_lv_pmos w=1u l=0.3u ad=0.34p as=0.34p pd=2.68u ps=2.68u
