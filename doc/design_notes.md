@@ -221,3 +221,12 @@ non-overlap gap of 8 ns at fast.
   sets the kept code again. The two-cycle slow deck then ran through with VDDA at 0.418 V. Our
   reading is that the devices kept state from the search's last transient, which started from a
   powered circuit, but this was not traced inside ngspice.
+- The slow dc deck then stopped at 5.89 us, while the comparator's latch was regenerating (the
+  last accepted points, saved for every node, show the latch nodes and their buffers moving 20 mV
+  a step and nothing else out of place). Latch-node estimates of 3 fF or 5 fF, instead of 1 fF,
+  carried the whole 150-cycle slow deck through. The cell now has 5 fF and 5.25 fF.
+- Stops remained elsewhere: the fast dc deck at 1044 us, the fast wakeup deck at 255 us, and the
+  int1 deck at slow at 24.8 us, which has no comparator. The int1 stop came back with the default
+  gmin as well as with the deck's 1e-14, and went away with rshunt = 1e12 (1 pS from every node to
+  ground, 200 times less than the gate tunnelling that A2's compensation already cancels). The
+  fast wakeup deck then ran to its end too. The sign-off options now carry rshunt = 1e12.
