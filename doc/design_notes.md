@@ -118,6 +118,15 @@ units the wakeup deck at typical closed in 3 cycles, with INT1 and INT2 at -3.1 
 error shrank 0.74, 0.64, 0.59 and 0.55 a cycle from cycle 4. CCM on X2 raised A2's time
 constant in phase 1 from 0.18 to 0.26 us at typical (int1 deck).
 
+At the fast corner the loop does not hold. The fast wakeup deck (ff, 0.55 V, 70 C, with every
+INT1 node saved) ends with INT1's output common mode 88 mV below VINV and INT2's 79 mV below,
+while A3's output CONTROL sits at 1 mV from the first cycles on and its input CMSUM at 0.20 V
+against VINV 0.116 V: A3 is railed. X2 sits at 0.128 V, 12 mV above VINV. Because the loop moves
+no charge on X2, it can cancel a fixed common-mode charge but not one that CT brings in every
+cycle, and at fast the trip points of A1, A2 and the bias copy differ enough that CT's transfer
+(bottom plate from Y1 to VINV, top plate from X1 to X2) carries common-mode charge each cycle.
+A3 then ramps until it rails. This is not mended: wakeup, startup and int1 at fast stay open.
+
 ## Inverter gain at the fast corner
 
 With the code held from 27 C, VDDA fell to about 0.15 V at ff, 0.55 V and 70 C, where one unit
