@@ -122,10 +122,11 @@ At the fast corner the loop does not hold. The fast wakeup deck (ff, 0.55 V, 70 
 INT1 node saved) ends with INT1's output common mode 88 mV below VINV and INT2's 79 mV below,
 while A3's output CONTROL sits at 1 mV from the first cycles on and its input CMSUM at 0.20 V
 against VINV 0.116 V: A3 is railed. X2 sits at 0.128 V, 12 mV above VINV. Because the loop moves
-no charge on X2, it can cancel a fixed common-mode charge but not one that CT brings in every
-cycle, and at fast the trip points of A1, A2 and the bias copy differ enough that CT's transfer
-(bottom plate from Y1 to VINV, top plate from X1 to X2) carries common-mode charge each cycle.
-A3 then ramps until it rails. This is not mended: wakeup, startup and int1 at fast stay open.
+no charge on X2, it can cancel a fixed common-mode charge but not one that arrives every cycle.
+Our reading, not yet checked by a run, is that at fast the trip points of A1, A2 and the bias
+copy differ enough for CT's transfer (bottom plate from Y1 to VINV, top plate from X1 to X2) to
+bring common-mode charge each cycle, so A3 ramps until it rails. This is not mended, and
+wakeup, startup and int1 at fast stay open.
 
 ## Inverter gain at the fast corner
 
