@@ -1,11 +1,13 @@
 Lisdra int1: CDS integrator effective gain with the feedback toggling every cycle
-.param vin_fs=0 ten=1e-6 supply_t0={vdd} tramp=1e-9 cycles=20 kfirst=6 kick_start=2 kick_cycles=2
-.param kick=160u trim_step=-2
+.param vin_fs=0 ten=1e-6 supply_t0={vdd} tramp=1e-9
+.param cycles=22 kfirst=13 kick_start=2 kick_cycles=2 kick=160u
+.param slope=0 trim_step=2 $ slope=1 adds the second trim code for the slope of A_eff against gain
 .csparam cycles_c = {cycles}
 .csparam kfirst_c = {kfirst}
 .csparam kick_start_c = {kick_start}
 .csparam kick_cycles_c = {kick_cycles}
 .csparam kick_c = {kick}
+.csparam slope_c = {slope}
 .csparam trim_step_c = {trim_step}
 .include $ROOT/benches/fixture.inc
 
@@ -13,6 +15,12 @@ Lisdra int1: CDS integrator effective gain with the feedback toggling every cycl
 * The top without the comparator, with Q and QN from the bench. The meters split the VDDA current
 * by block. INT2 has no loop around it here and rails, and the comparator on railed inputs stopped
 * the slow-corner transient (timestep too small), so its input is left to the wire estimate.
+* The railing INT2 therefore runs from the replica slice of a second header with the same
+* pins, which passes about its current, and a diode-connected inverter of INT2's 20 units draws
+* its quiescent current from the main header instead. Fed from the main header, INT2's current
+* grew with its railing output, differently in the two runs, and the difference in VDDA read as
+* a leak (A_eff 57.7 dB against 65.3 dB at typical). An idle copy of INT2 in place of the
+* inverter stopped the slow run on "timestep too small".
 .subckt int1_slice VDD VDDH VSS VINP VINN VREFP VREFN CLK EN TRIM0 TRIM1 TRIM2 TRIM3 Q QN DOUT IMON
 xheader VDD VDDH VSS EN TRIM0 TRIM1 TRIM2 TRIM3 VDDA VDDR VDDD WELL WELLR header
 xreplica VDDR IMON VSS WELLR replica
@@ -22,8 +30,11 @@ xclock CLK P1 P2 P1E P2E STROBE VDDD VSS clock_gen
 xbooster P1 P2 P1E P2E P1B P2B P1EB P2EB VBOOST VDDD VSS booster
 vmeter_int1 VDDA VDDA_INT1 dc 0
 xint1 VINP VINN VFBP VFBN X1P X1N VINV VDDA_INT1 VSS P1B P2B P1EB P2EB WELL int1
-vmeter_int2 VDDA VDDA_INT2 dc 0
+xheader_int2 VDD VDDH VSS EN TRIM0 TRIM1 TRIM2 TRIM3 VDDA_SPARE VDDA_INT2 VDDD_SPARE WELL_SPARE WELLR_SPARE header
 xint2 X1P X1N VFBP VFBN X2P X2N VINV VDDA_INT2 VSS P1B P2B P1EB P2EB WELL int2
+vmeter_int2 VDDA VDDA_IDLE dc 0
+xidlen IDLE IDLE VSS VSS sg13_lv_nmos w=10u l=2u ng=20 ad=3.4p as=3.4p pd=23.6u ps=23.6u
+xidlep IDLE IDLE VDDA_IDLE WELL sg13_lv_pmos w=200u l=0.3u ng=20 ad=68p as=68p pd=213.6u ps=213.6u
 xdac Q QN VFBP VFBN VREFP VREFN VDDD VSS dac
 xshifter Q QN EN DOUT VDDD VDDH VSS level_shifter
 cw_x1p X1P VSS 5f
@@ -49,20 +60,25 @@ xdut vdd vddh 0 vinp vinn vrefp vrefn clk en trim0 trim1 trim2 trim3 q qn dout i
 * negative in the second. The difference of the two runs is then the decaying state alone.
 bq q 0 v = {vdd} * (1 - v(toggle_wave))
 bqn qn 0 v = {vdd} * v(toggle_wave)
-ikick vinn vinp pulse(0 {kick} {ten + kick_start*tclk} 20n 20n {kick_cycles*tclk - 20n} 1)
+ikick vinn vinp pwl(0 0 {ten + kick_start*tclk} 0 {ten + kick_start*tclk + 20n} {kick}
++ {ten + (kick_start + kick_cycles)*tclk} {kick} {ten + (kick_start + kick_cycles)*tclk + 20n} 0)
 
-* X1 CAPACITANCE PROBE
+* X1 PROBE
 * A copy of what int1 hangs on X1P (A1, its neutralizing PMOS, the two off X1 switches) with X1
 * driven by a triangle about VINV and both outputs held at VINV. At equal X1 voltage on the
-* rising and falling slopes the conductive currents cancel and the rest is C times the slope.
-* Its supplies stay at zero during the runs and take the measured VDDA and VINV for a short run
-* of its own at the end.
+* rising and falling slopes the conductive currents cancel and the rest is C times the slope,
+* and at equal slope the capacitive currents cancel and the rest is gm. A second triangle on
+* Y1P with X1 held gives the output conductance, and with it A1's gain at its trip point.
+* Its supplies and triangle stay at zero during the runs, because a running triangle puts a
+* breakpoint every 200 ns into every transient. They take the measured VDDA, WELL and VINV for a
+* short run of its own at the end.
 vprobe_vdda vdda_probe 0 dc 0
+vprobe_well well_probe 0 dc 0
 vprobe_vinv vinv_probe 0 dc 0
-vprobe_x1 x1_probe vinv_probe pulse(-10m 10m 0 200n 200n 1p 400n)
-vprobe_y1p y1p_probe vinv_probe dc 0
+vprobe_x1 x1_probe vinv_probe pwl(0 0 200n 0 400n 0 600n 0 800n 0 1000n 0 1200n 0)
+vprobe_y1p y1p_probe vinv_probe pwl(0 0 200n 0 400n 0 600n 0 800n 0 1000n 0 1200n 0)
 vprobe_y1n y1n_probe vinv_probe dc 0
-xprobe_a1 x1_probe vinv_probe y1p_probe y1n_probe vdda_probe 0 vdda_probe inv_amp units=2
+xprobe_a1 x1_probe vinv_probe y1p_probe y1n_probe vdda_probe 0 well_probe inv_amp units=2
 xprobe_q y1n_probe x1_probe y1n_probe vdda_probe sg13_lv_pmos w=10.6u l=0.13u ng=2 ad=1.8p as=1.8p pd=11.3u ps=11.3u
 xprobe_s1 vinv_probe 0 x1_probe 0 sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xprobe_s2 vinv_probe 0 x1_probe 0 sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
@@ -72,8 +88,9 @@ xprobe_s2 vinv_probe 0 x1_probe 0 sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p 
 
 .include $ROOT/benches/trim_search.inc
 
-.save v(xdut.vdda) v(xdut.vinv) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(clk)
-.save v(xdut.xint1.y1p) v(xdut.xint1.y1n) v(xdut.xint1.x2p) v(xdut.xint1.x2n) v(xdut.vboost)
+.save v(xdut.vdda) v(xdut.vinv) v(xdut.well) v(xdut.x1p) v(xdut.x1n) v(clk)
+.save v(xdut.xint1.x1p) v(xdut.xint1.x1n) v(xdut.xint1.y1p) v(xdut.xint1.y1n)
+.save v(xdut.xint1.x2p) v(xdut.xint1.x2n) v(xdut.x2p) v(xdut.x2n) v(xdut.vboost)
 .save v(xdut.p1b) v(xdut.p2b) v(xdut.p1eb) v(xdut.p2eb)
 .save i(vsup) i(v.xdut.vmeter_int1) i(v.xdut.vmeter_int2) i(v.xdut.vmeter_bias)
 .save i(vprobe_x1) i(vprobe_y1p) i(vprobe_y1n)
@@ -82,31 +99,32 @@ xprobe_s2 vinv_probe 0 x1_probe 0 sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p 
 let tstop = ten_c + (cycles_c + 1)*tclk_c
 let k1 = kfirst_c
 let k2 = cycles_c - 1
-let span = k2 - k1 - 1
+let count = k2 - k1 + 1
 let ts1 = ten_c + (k1 + 1)*tclk_c - 0.15u
-let ts1b = ts1 + tclk_c
 let ts2 = ten_c + (k2 + 1)*tclk_c - 0.15u
 let ts2b = ts2 - tclk_c
 let tp2 = ten_c + tclk_c/2 + k2*tclk_c - 0.25u
-let tkick = ten_c + kick_start_c*tclk_c
-let pwkick = kick_cycles_c*tclk_c - 20n
-set kick_positive = "$&kick_c"
+let tp2b = tp2 - tclk_c
+let tw = tstop - 4*tclk_c
+let kick_on = ten_c + kick_start_c*tclk_c
+let kick_on_end = kick_on + 20n
+let kick_off = ten_c + (kick_start_c + kick_cycles_c)*tclk_c
+let kick_off_end = kick_off + 20n
 let kick_negative = -kick_c
-set kick_negative = "$&kick_negative"
-set kick_time = "$&tkick"
-set kick_width = "$&pwkick"
 
 * SECOND CONDITION
-* The same pair of runs with the trim code moved by trim_step, which lowers VDDA and with it both
-* amplifiers' gain, gives the slope of A_eff against A2's loaded gain.
+* Only with slope=1: the same pair of runs with the trim code moved by trim_step, which lowers
+* VDDA and with it both amplifiers' gain, gives the slope of A_eff against A2's loaded gain.
 let code_second = $best_code + trim_step_c
 if code_second < 0
   let code_second = $best_code - trim_step_c
 end
 set code_second = "$&code_second"
+let last_condition = 1 + slope_c
+set last_condition = "$&last_condition"
 
 set condition = 1
-while $condition < 3
+while $condition <= $last_condition
   if $condition > 1
     let level0 = vddh_c * ($code_second - 2 * floor($code_second / 2))
     let level1 = vddh_c * (floor($code_second / 2) - 2 * floor($code_second / 4))
@@ -119,47 +137,105 @@ while $condition < 3
   end
 
   * FIRST RUN, STATE KICKED POSITIVE
-  alter @ikick[pulse] = [ 0 $kick_positive $kick_time 20n 20n $kick_width 1 ]
+  alter @ikick[pwl] = [ 0 0 $&kick_on 0 $&kick_on_end $&kick_c $&kick_off $&kick_c $&kick_off_end 0 ]
   tran 20n $&tstop 0 40n uic
+  set plot_first = $curplot
   let held = v(xdut.x1p) - v(xdut.x1n) - v(xdut.xint1.x2p) + v(xdut.xint1.x2n)
   let out = v(xdut.x1p) - v(xdut.x1n)
   let x2 = v(xdut.xint1.x2p) - v(xdut.xint1.x2n)
-  let y1 = v(xdut.xint1.y1p) - v(xdut.xint1.y1n)
-  meas tran ha1 find held at=$&ts1
-  meas tran hb1 find held at=$&ts1b
-  meas tran ha2 find held at=$&ts2
-  meas tran hb2 find held at=$&ts2b
+  let held_at = vector(count)
+  let index = 0
+  while index < count
+    let at = ts1 + index*tclk_c
+    meas tran held_now find held at=$&at
+    let held_at[index] = held_now
+    let index = index + 1
+  end
   meas tran oa2 find out at=$&ts2
   meas tran xa2 find x2 at=$&ts2
-  let held_start = (ha1 + hb1)/2
-  let held_finish = (ha2 + hb2)/2
-  set start_first = "$&held_start"
-  set end_first = "$&held_finish"
   set out_first = "$&oa2"
   set x2_first = "$&xa2"
 
-  if $condition < 2
-    * settling of A2 in phase 1 and of A1 in phase 2, on the step of cycle k2
-    let t1a = ten_c + tclk_c/2 + k2*tclk_c + 0.5u
-    let t1b = t1a + 0.5u
-    let t1e = ten_c + (k2 + 1)*tclk_c - 0.15u
-    meas tran o1a find out at=$&t1a
-    meas tran o1b find out at=$&t1b
-    meas tran o1e find out at=$&t1e
-    let tau_a2_phase1_us = 0.5/ln(abs((o1a - o1e)/(o1b - o1e)))
-    let t2a = ten_c + k2*tclk_c + 0.6u
-    let t2b = t2a + 0.7u
-    let t2e = ten_c + tclk_c/2 + k2*tclk_c - 0.25u
-    meas tran y2a find y1 at=$&t2a
-    meas tran y2b find y1 at=$&t2b
-    meas tran y2e find y1 at=$&t2e
-    let tau_a1_phase2_us = 0.7/ln(abs((y2a - y2e)/(y2b - y2e)))
+  if $condition = 1
+    let x1 = v(xdut.xint1.x1p) - v(xdut.xint1.x1n)
+    let y1 = v(xdut.xint1.y1p) - v(xdut.xint1.y1n)
 
-    * watched levels over the last four cycles
-    let tw = tstop - 4*tclk_c
+    * SETTLING
+    * A2 settles OUT once CT reaches X2 in phase 1, and A1 settles Y1 once Cs and CT reach X1 in
+    * phase 2, both timed from the later of the phase's two boosted edges in cycle k2, because
+    * the phases lag CLK by over 0.3 us at slow. The output is sampled every 0.1 us and tau is
+    * fitted on the tail, from the last step still above 30 uV back to a step about half as far
+    * from the edge, which leaves out slewing. A tail whose steps change sign or grow prints
+    * nothing, because no time constant describes it.
+    let half = vdd_c
+    let phase1_from = ten_c + tclk_c/2 + k2*tclk_c
+    let phase2_from = ten_c + k2*tclk_c
+    meas tran edge1 when v(xdut.p1b)=$&half rise=1 from=$&phase1_from
+    meas tran edge1e when v(xdut.p1eb)=$&half rise=1 from=$&phase1_from
+    meas tran edge2 when v(xdut.p2b)=$&half rise=1 from=$&phase2_from
+    meas tran edge2e when v(xdut.p2eb)=$&half rise=1 from=$&phase2_from
+    let samples = 28
+    let spacing = 0.1u
+    foreach which 1 2
+      let trace = vector(samples)
+      let index = 0
+      while index < samples
+        if $which = 1
+          let at = max(edge1, edge1e) + 0.1u + index*spacing
+          meas tran sample find out at=$&at
+        else
+          let at = max(edge2, edge2e) + 0.3u + index*spacing
+          meas tran sample find y1 at=$&at
+        end
+        let trace[index] = sample
+        let index = index + 1
+      end
+      let steps = trace[1,samples - 1] - trace[0,samples - 2]
+      let last = samples - 2
+      while last > 0
+        if abs(steps[last]) > 30u
+          break
+        end
+        let last = last - 1
+      end
+      let first = floor(last/2)
+      let fitted = 0
+      if last - first >= 2
+        let clean = 1
+        let index = first
+        while index < last
+          if steps[index]*steps[index + 1] <= 0
+            let clean = 0
+          end
+          if abs(steps[index + 1]) >= abs(steps[index])
+            let clean = 0
+          end
+          let index = index + 1
+        end
+        if clean = 1
+          let ratio = steps[first]/steps[last]
+          let tau_us = 1e6*(last - first)*spacing/ln(ratio)
+          let fitted = 1
+        end
+      end
+      if fitted = 1
+        if $which = 1
+          echo "tau_a2_phase1_us = $&tau_us"
+        else
+          echo "tau_a1_phase2_us = $&tau_us"
+        end
+      else
+        echo "no settling fit in phase $which, the tail does not decay as one exponential"
+      end
+    end
+
+    * WATCHED LEVELS OVER THE LAST FOUR CYCLES
     meas tran vdda avg v(xdut.vdda) from=$&tw to=$&tstop
     meas tran vinv avg v(xdut.vinv) from=$&tw to=$&tstop
+    meas tran well avg v(xdut.well) from=$&tw to=$&tstop
     meas tran vboost avg v(xdut.vboost) from=$&tw to=$&tstop
+    meas tran vdda_max max v(xdut.vdda) from=$&tw to=$&tstop
+    meas tran vdda_min min v(xdut.vdda) from=$&tw to=$&tstop
     meas tran i_int1 avg i(v.xdut.vmeter_int1) from=$&tw to=$&tstop
     meas tran i_int2 avg i(v.xdut.vmeter_int2) from=$&tw to=$&tstop
     meas tran i_bias avg i(v.xdut.vmeter_bias) from=$&tw to=$&tstop
@@ -169,34 +245,31 @@ while $condition < 3
     meas tran out_cm_avg avg out_cm from=$&tw to=$&tstop
     meas tran out_cm_end find out_cm at=$&ts2
     meas tran int2_cm_end find int2_cm at=$&ts2
+
+    * Y1 PEAK
+    * Each side against VINV at the end of both phases of the last two cycles.
     let y1p_dev = v(xdut.xint1.y1p) - v(xdut.vinv)
     let y1n_dev = v(xdut.xint1.y1n) - v(xdut.vinv)
-    let ty3 = ts2 - tclk_c
-    let ty4 = tp2 - tclk_c
-    meas tran ya find y1p_dev at=$&ts2
-    meas tran yb find y1p_dev at=$&tp2
-    meas tran yc find y1p_dev at=$&ty3
-    meas tran yd find y1p_dev at=$&ty4
-    meas tran ye find y1n_dev at=$&ts2
-    meas tran yf find y1n_dev at=$&tp2
-    meas tran yg find y1n_dev at=$&ty3
-    meas tran yh find y1n_dev at=$&ty4
-    let yall = vector(8)
-    let yall[0] = abs(ya)
-    let yall[1] = abs(yb)
-    let yall[2] = abs(yc)
-    let yall[3] = abs(yd)
-    let yall[4] = abs(ye)
-    let yall[5] = abs(yf)
-    let yall[6] = abs(yg)
-    let yall[7] = abs(yh)
-    let y1_peak_mv = 1000*vecmax(yall)
+    let y1_times = vector(4)
+    let y1_times[0] = ts2
+    let y1_times[1] = ts2b
+    let y1_times[2] = tp2
+    let y1_times[3] = tp2b
+    let y1_peak = 0
+    let index = 0
+    while index < 4
+      let at = y1_times[index]
+      meas tran yp_at find y1p_dev at=$&at
+      meas tran yn_at find y1n_dev at=$&at
+      let y1_peak = max(y1_peak, max(abs(yp_at), abs(yn_at)))
+      let index = index + 1
+    end
     meas tran y1_max max y1p_dev from=$&tw to=$&tstop
     meas tran y1_min min y1p_dev from=$&tw to=$&tstop
-    let y1_excursion_mv = 1000*max(abs(y1_max), abs(y1_min))
 
-    * off level of the boosted phases, highest over the off half of cycle k2
-    * The windows start 1 us after the CLK edge, because the phases lag CLK by over 0.3 us at slow.
+    * OFF LEVELS OF THE BOOSTED PHASES
+    * Highest level over the off half of cycle k2, from 1 us after the CLK edge, because the
+    * phases lag CLK by over 0.3 us at slow.
     let phase1_off_from = ten_c + k2*tclk_c + 1u
     let phase1_off_to = ten_c + tclk_c/2 + k2*tclk_c - 0.2u
     let phase2_off_from = phase1_off_to + 1.2u
@@ -208,8 +281,9 @@ while $condition < 3
 
     set probe_vdda = "$&vdda"
     set probe_vinv = "$&vinv"
+    set probe_well = "$&well"
 
-    let vdda_v = vdda
+    let vdda_ripple_mv = 1000*(vdda_max - vdda_min)
     let i_int1_na = 1e9*i_int1
     let i_int2_na = 1e9*i_int2
     let i_bias_na = 1e9*i_bias
@@ -217,19 +291,21 @@ while $condition < 3
     let out_cm_mv = 1000*out_cm_avg
     let out_cm_end_mv = 1000*out_cm_end
     let int2_cm_end_mv = 1000*int2_cm_end
+    let y1_peak_mv = 1000*y1_peak
+    let y1_excursion_mv = 1000*max(abs(y1_max), abs(y1_min))
     let p1b_off_mv = 1000*p1b_off
     let p1eb_off_mv = 1000*p1eb_off
     let p2b_off_mv = 1000*p2b_off
     let p2eb_off_mv = 1000*p2eb_off
-    echo "vdda = $&vdda_v"
+    echo "vdda = $&vdda"
+    echo "vdda_ripple_mv = $&vdda_ripple_mv"
     echo "vinv = $&vinv"
+    echo "well = $&well"
     echo "vboost = $&vboost"
     echo "i_int1_na = $&i_int1_na"
     echo "i_int2_na = $&i_int2_na"
     echo "i_bias_na = $&i_bias_na"
     echo "i_vdd_na = $&i_vdd_na"
-    echo "tau_a2_phase1_us = $&tau_a2_phase1_us"
-    echo "tau_a1_phase2_us = $&tau_a1_phase2_us"
     echo "y1_peak_mv = $&y1_peak_mv"
     echo "y1_excursion_mv = $&y1_excursion_mv"
     echo "out_cm_mv = $&out_cm_mv"
@@ -242,40 +318,52 @@ while $condition < 3
   end
 
   * SECOND RUN, STATE KICKED NEGATIVE
-  alter @ikick[pulse] = [ 0 $kick_negative $kick_time 20n 20n $kick_width 1 ]
+  alter @ikick[pwl] = [ 0 0 $&kick_on 0 $&kick_on_end $&kick_negative $&kick_off $&kick_negative $&kick_off_end 0 ]
   tran 20n $&tstop 0 40n uic
   let held = v(xdut.x1p) - v(xdut.x1n) - v(xdut.xint1.x2p) + v(xdut.xint1.x2n)
   let out = v(xdut.x1p) - v(xdut.x1n)
   let x2 = v(xdut.xint1.x2p) - v(xdut.xint1.x2n)
-  meas tran ha1 find held at=$&ts1
-  meas tran hb1 find held at=$&ts1b
-  meas tran ha2 find held at=$&ts2
-  meas tran hb2 find held at=$&ts2b
+  let held_at = vector(count)
+  let index = 0
+  while index < count
+    let at = ts1 + index*tclk_c
+    meas tran held_now find held at=$&at
+    let held_at[index] = held_now
+    let index = index + 1
+  end
   meas tran oa2 find out at=$&ts2
   meas tran xa2 find x2 at=$&ts2
 
   * EFFECTIVE GAIN
-  * The state is read as the voltage across CF, so that A2's gain drifting with the common mode
-  * does not read as a leak. Each end is the mean of two cycles, which halves the solver's noise.
-  let d1 = $start_first - (ha1 + hb1)/2
-  let d2 = $end_first - (ha2 + hb2)/2
-  let retention = (d2/d1)^(1/span)
+  * The state is the difference of the two runs' voltage across CF, read at the end of every
+  * phase 1 from k1 to k2, so that A2's gain drifting with the common mode does not read as a
+  * leak. The toggling feedback adds a few microvolts that alternate from cycle to cycle, so
+  * neighbouring cycles are averaged first. The retention is the slope of a straight line
+  * through those averages over their mean, which leaves the solver's noise of about a
+  * microvolt well under the 30 uV a cycle that 60 dB allows on a 40 mV state.
+  let state = {$plot_first}.held_at - held_at
+  let state_pairs = (state[0,count - 2] + state[1,count - 1])/2
+  let cycle_pairs = vector(count - 1) + k1 + 0.5
+  let cycle_offset = cycle_pairs - mean(cycle_pairs)
+  let state_offset = state_pairs - mean(state_pairs)
+  let drift = mean(cycle_offset*state_offset)/mean(cycle_offset*cycle_offset)
+  let fit_error = state_offset - drift*cycle_offset
+  let retention = 1 + drift/mean(state_pairs)
   let aeff_db = 20*log10((1/32)/abs(1 - retention))
   let a2_gain_db = 20*log10(abs(($out_first - oa2)/($x2_first - xa2)))
-  let state_mv = 1000*d2
-  let tw = tstop - 4*tclk_c
+  let state_mv = 1000*mean(state_pairs)
+  let fit_error_uv = 1e6*sqrt(mean(fit_error*fit_error))
   meas tran vdda_now avg v(xdut.vdda) from=$&tw to=$&tstop
-  if $condition < 2
+  if $condition = 1
     echo "aeff_db = $&aeff_db"
     echo "retention = $&retention"
     echo "state_mv = $&state_mv"
+    echo "fit_error_uv = $&fit_error_uv"
     echo "a2_gain_db = $&a2_gain_db"
     set aeff_main = "$&aeff_db"
-    let gain_main = a2_gain_db
-    set gain_main = "$&gain_main"
+    set gain_main = "$&a2_gain_db"
   else
-    let gain_second = a2_gain_db
-    let aeff_slope = ($aeff_main - aeff_db)/($gain_main - gain_second)
+    let aeff_slope = ($aeff_main - aeff_db)/($gain_main - a2_gain_db)
     echo "trim_code_second = $code_second"
     echo "vdda_second = $&vdda_now"
     echo "aeff_db_second = $&aeff_db"
@@ -286,28 +374,63 @@ while $condition < 3
   set condition = "$&next"
 end
 
-* X1 CAPACITANCE
-* The probe alone matters in this short run, on its last two triangle slopes.
+* X1 CAPACITANCE AND A1 GAIN
+* The probe alone matters in these short runs, on their last two triangle slopes. A1's gain is
+* taken here, because at slow A1 is still settling at the end of every phase of the main runs.
 alter vprobe_vdda dc = $probe_vdda
+alter vprobe_well dc = $probe_well
 alter vprobe_vinv dc = $probe_vinv
+alter @vprobe_x1[pwl] = [ 0 -10m 200n 10m 400n -10m 600n 10m 800n -10m 1000n 10m 1200n -10m ]
 alter @ven[pulse] = [ 0 0 0 20n 20n 1 2 ]
 alter vclkgate dc = 0
 tran 10n 1.2u 0 10n uic
-let tp_up = 900n
-let tp_down = 1100n
-meas tran ix_up find i(vprobe_x1) at=$&tp_up
-meas tran ix_down find i(vprobe_x1) at=$&tp_down
-meas tran iyp_up find i(vprobe_y1p) at=$&tp_up
-meas tran iyp_down find i(vprobe_y1p) at=$&tp_down
-meas tran iyn_up find i(vprobe_y1n) at=$&tp_up
-meas tran iyn_down find i(vprobe_y1n) at=$&tp_down
-let slope = 20m/200n
-let c_x1_total = abs(ix_up - ix_down)/(2*slope)
-let c_x1_y1p = abs(iyp_up - iyp_down)/(2*slope)
-let c_x1_y1n = abs(iyn_up - iyn_down)/(2*slope)
+let ramp_rate = 20m/200n
+let probe_times = vector(6)
+let probe_times[0] = 900n
+let probe_times[1] = 1100n
+let probe_times[2] = 850n
+let probe_times[3] = 950n
+let probe_times[4] = 1050n
+let probe_times[5] = 1150n
+let x1_current = vector(6)
+let y1p_current = vector(6)
+let y1n_current = vector(6)
+let index = 0
+while index < 6
+  let at = probe_times[index]
+  meas tran probe_x1 find i(vprobe_x1) at=$&at
+  meas tran probe_y1p find i(vprobe_y1p) at=$&at
+  meas tran probe_y1n find i(vprobe_y1n) at=$&at
+  let x1_current[index] = probe_x1
+  let y1p_current[index] = probe_y1p
+  let y1n_current[index] = probe_y1n
+  let index = index + 1
+end
+let c_x1_total = abs(x1_current[0] - x1_current[1])/(2*ramp_rate)
+let c_x1_y1p = abs(y1p_current[0] - y1p_current[1])/(2*ramp_rate)
+let c_x1_y1n = abs(y1n_current[0] - y1n_current[1])/(2*ramp_rate)
+let a1_gm = abs(y1p_current[3] + y1p_current[4] - y1p_current[2] - y1p_current[5])/(2*10m)
 let x1_cap_ff = 1e15*(c_x1_total - c_x1_y1p - c_x1_y1n) + 5
 let x1_y1_residual_ff = 1e15*(c_x1_y1p - c_x1_y1n)
 echo "x1_cap_ff = $&x1_cap_ff"
 echo "x1_y1_residual_ff = $&x1_y1_residual_ff"
+set probe_gm = "$&a1_gm"
+
+alter @vprobe_x1[pwl] = [ 0 0 200n 0 400n 0 600n 0 800n 0 1000n 0 1200n 0 ]
+alter @vprobe_y1p[pwl] = [ 0 -10m 200n 10m 400n -10m 600n 10m 800n -10m 1000n 10m 1200n -10m ]
+tran 10n 1.2u 0 10n uic
+let output_current = vector(4)
+let index = 0
+while index < 4
+  let at = 850n + index*100n
+  meas tran probe_y1p find i(vprobe_y1p) at=$&at
+  let output_current[index] = probe_y1p
+  let index = index + 1
+end
+let a1_gds = abs(output_current[1] + output_current[2] - output_current[0] - output_current[3])/(2*10m)
+let a1_gain_db = 20*log10($probe_gm/a1_gds)
+let a1_gm_us = 1e6*$probe_gm
+echo "a1_gm_us = $&a1_gm_us"
+echo "a1_gain_db = $&a1_gain_db"
 .endc
 .end

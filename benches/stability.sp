@@ -50,14 +50,20 @@ vqn qn 0 dc 0
 * In a held phase the virtual grounds touch only capacitors and gates, so the operating point has
 * no solution of its own. An inductor from each amplifier output to its input puts the amplifier
 * at its trip point with zero state, and opens below 10 Hz, far under every loop's crossover.
-* The plate islands that float in one phase get 1 TOhm to VINV.
+* A3 gets the same from CONTROL to CMSUM, because CINT is its only feedback. The plate islands
+* that float in one phase get 1 TOhm to VINV.
 la1p xdut.xint1.y1p xdut.xint1.x1p 1g
 la1n xdut.xint1.y1n xdut.xint1.x1n 1g
 la2p xdut.x1p xdut.xint1.x2p 1g
 la2n xdut.x1n xdut.xint1.x2n 1g
 lint2p xdut.x2p xdut.xint2.xp 1g
 lint2n xdut.x2n xdut.xint2.xn 1g
+la3 xdut.xint1.control xdut.xint1.cmsum 1g
 rkeep_shared xdut.xint2.xcm.shared xdut.vinv 1t
+rkeep_sensetopp xdut.xint1.sensetopp xdut.vinv 1t
+rkeep_sensetopn xdut.xint1.sensetopn xdut.vinv 1t
+rkeep_sensebotp xdut.xint1.sensebotp xdut.vinv 1t
+rkeep_sensebotn xdut.xint1.sensebotn xdut.vinv 1t
 rkeep_leftbp xdut.xint2.leftbp xdut.vinv 1t
 rkeep_leftbn xdut.xint2.leftbn xdut.vinv 1t
 
@@ -75,10 +81,13 @@ iin_int2_p 0 xdut.xint2.xp dc 0 ac 0
 iin_int2_n 0 xdut.xint2.xn dc 0 ac 0
 iout_int2_p 0 xdut.x2p dc 0 ac 0
 iout_int2_n 0 xdut.x2n dc 0 ac 0
+iin_a3_p 0 xdut.xint1.cmsum dc 0 ac 0
+iout_a3_p 0 xdut.xint1.control dc 0 ac 0
 
 .save v(xdut.vinv) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) i(vsup)
 .save v(xdut.xint1.x1p) v(xdut.xint1.x1n) v(xdut.xint1.y1p) v(xdut.xint1.y1n)
 .save v(xdut.xint1.x2p) v(xdut.xint1.x2n) v(xdut.xint2.xp) v(xdut.xint2.xn)
+.save v(xdut.xint1.cmsum) v(xdut.xint1.control)
 
 .include $ROOT/benches/trim_search.inc
 
@@ -111,7 +120,7 @@ foreach phase 1 2
   echo "x2_cm_phase{$phase}_mv = $&x2_cm_mv"
   destroy all
 
-  foreach index 1 2 3
+  foreach index 1 2 3 4
     if $index eq 1
       set amp = a1
       set inp = xdut.xint1.x1p
@@ -133,33 +142,53 @@ foreach phase 1 2
       set outp = xdut.x2p
       set outn = xdut.x2n
     end
+    set modes = ( 1 2 )
+    if $index eq 4
+      set amp = a3
+      set inp = xdut.xint1.cmsum
+      set outp = xdut.xint1.control
+      set modes = ( 3 )
+    end
 
-    foreach mode 1 2
-      * the n side is driven in antiphase for the differential loop
+    foreach mode $modes
+      * The n side is driven in antiphase for the differential loop. A3 is single-ended
+      * (mode 3): it integrates OUT's common mode on CINT and drives both X2 through CCM.
       if $mode eq 1
         set nphase = 180
         set suffix = ""
-      else
+      end
+      if $mode eq 2
         set nphase = 0
+        set suffix = "_cm"
+      end
+      if $mode eq 3
         set suffix = "_cm"
       end
 
       * injection at the input
       alter iin_{$amp}_p acmag = 1
-      alter iin_{$amp}_n acmag = 1
-      alter iin_{$amp}_n acphase = $nphase
+      if $mode ne 3
+        alter iin_{$amp}_n acmag = 1
+        alter iin_{$amp}_n acphase = $nphase
+      end
       ac dec 20 100 10g
       set at_input = $curplot
       alter iin_{$amp}_p acmag = 0
-      alter iin_{$amp}_n acmag = 0
+      if $mode ne 3
+        alter iin_{$amp}_n acmag = 0
+      end
 
       * injection at the output
       alter iout_{$amp}_p acmag = 1
-      alter iout_{$amp}_n acmag = 1
-      alter iout_{$amp}_n acphase = $nphase
+      if $mode ne 3
+        alter iout_{$amp}_n acmag = 1
+        alter iout_{$amp}_n acphase = $nphase
+      end
       ac dec 20 100 10g
       alter iout_{$amp}_p acmag = 0
-      alter iout_{$amp}_n acmag = 0
+      if $mode ne 3
+        alter iout_{$amp}_n acmag = 0
+      end
 
       * RETURN RATIO
       * The network seen from the input and output nodes is reduced to its impedance matrix Z.
@@ -171,7 +200,14 @@ foreach phase 1 2
         let zoi = {$at_input}.v($outp) - {$at_input}.v($outn)
         let zio = v($inp) - v($inn)
         let zoo = v($outp) - v($outn)
-      else
+      end
+      if $mode eq 3
+        let zii = {$at_input}.v($inp)
+        let zoi = {$at_input}.v($outp)
+        let zio = v($inp)
+        let zoo = v($outp)
+      end
+      if $mode eq 2
         let zii = ({$at_input}.v($inp) + {$at_input}.v($inn))/2
         let zoi = ({$at_input}.v($outp) + {$at_input}.v($outn))/2
         let zio = (v($inp) + v($inn))/2
