@@ -1,7 +1,7 @@
 SIGNOFF ?= signoff
 CONFIG := signoff/lisdra.toml
 
-.PHONY: all test unit signoff convert lock clean crossings layout layout-png
+.PHONY: all test unit signoff convert lock clean crossings layout layout-png int1-slope offsets
 
 all: test
 
@@ -48,6 +48,17 @@ test: unit signoff
 # the whole modulator converting at typical, with its figures
 convert:
 	$(SIGNOFF) sim $(CONFIG) dc --corner typical
+
+# A_eff at a second trim code, for its slope against the amplifier gain (typical, schematic)
+int1-slope: layout
+	$(SIGNOFF) sim $(CONFIG) int1 --corner typical --samples 0 --at slope=1
+
+# comparator offset over 10 fixed-seed mismatch samples, and INT2's loaded gain, at each corner
+offsets:
+	for corner in typical slow fast; do \
+	    $(SIGNOFF) sim $(CONFIG) comparator_offset_block --corner $$corner --samples 10; \
+	    $(SIGNOFF) sim $(CONFIG) int2_gain --corner $$corner --samples 0; \
+	done
 
 # each block's shortest bench at the crossings of the specification's ranges, outside CI;
 # benches run in parallel under make -j, the corners of one bench one after another

@@ -114,7 +114,7 @@ the item stands in signoff/pending.
      - CT's bottom plate on the virtual-ground side moves its parasitic between X1 and X2.
      - Top plates of Cs, CT and CH on the virtual-ground side.
      - Run: int1 on the extracted INT1 (cds_integrator, in CI) against int1 on the schematic
-       (a development run; the README gives both with their runs).
+       (lisdra, in CI); the README gives both.
    * - R17
      - high
      - A1's own gate-drain capacitance between X1 and Y1 is never reset.

@@ -61,16 +61,41 @@ printing its figures (about 20 CPU-minutes):
 
     make convert
 
-The tests, the Tcl unit tests and the whole sign-off run:
+The tests: the Tcl unit tests, the drawing of INT1, and `signoff run` on every configuration in
+signoff/ (lisdra and cds_integrator, side by side):
 
     make test
+
+Other targets, outside CI:
+
+| target | does |
+|---|---|
+| `make layout` | draws INT1 with Magic into build/layout/ (about 1 s) |
+| `make layout-png` | redraws doc/int1_layout.png from that GDS with KLayout |
+| `make int1-slope` | the int1 bench at typical with a second trim code, for the slope of A_eff against A2's gain |
+| `make offsets` | comparator offset over 10 fixed-seed samples and INT2's loaded gain, at each corner |
+| `make crossings` | each block's shortest bench at the five crossings of doc/crossings.md (use -j) |
 
 ## Tools
 
 The project needs ngspice 45 with the kit's PSP models (OSDI), the IHP SG13G2 kit under $PDK_ROOT,
-tclsh with tcltest, and `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS
-from `signoff run signoff/lisdra.toml` is signed off. SIGNOFF OPEN means that everything that
-failed stands in signoff/pending.
+Magic with the kit's technology, tclsh with tcltest, and `signoff`, the project's sign-off
+command. Only a last line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means
+that everything that failed stands in signoff/pending. The layout picture uses KLayout's Python
+module ($PYTHON_EXE), because KLayout has no Tcl interface; it is not part of CI.
+
+## The drawn first integrator
+
+layout/int1.tcl draws INT1 on the kit's own device generators in Magic. The capacitors are 79 fF
+units (7.25 um) in one common-centroid array with a ring of dummy units tied to VSS: CF, CT, CH
+and CCM of each half share eleven columns, the N half mirrors the P half about the array's axis,
+and every top plate (X1, X2, the floating plates) is on TopMetal1. Cs sits on the array's edge,
+right over a small mirrored row that holds A1, its neutralization and the two X1 switches, so
+X1 carries 12.8 fF of wiring a side. The amplifiers' inverters are interleaved in pairs. The
+common-mode sense and integrating units sit in a matched row beside the array. The block is
+626 x 172 um (107,400 um2).
+
+![INT1 as drawn](doc/int1_layout.png)
 
 ## Pins
 
@@ -113,11 +138,13 @@ The dc run misses the 15-minute budget of one whole-modulator run by a minute an
 | folder | holds |
 |---|---|
 | cells/ | one SPICE subcircuit a block, and the top lisdra.spice |
+| layout/ | the Magic script that draws INT1 |
+| crossings/ | the configuration of the crossings run by `make crossings` |
 | benches/ | sign-off decks, the fixture and trim search they include, the Tcl command benches, and block decks in blocks/ |
-| scripts/ | Tcl measurements: trim search, triangular-weighted mean, wake-up count, waveform sampling |
-| signoff/ | the configuration, the copied limits and the pending list |
+| scripts/ | Tcl measurements (trim search, triangular-weighted mean, wake-up count, waveform sampling), the clock wave generator and the layout picture |
+| signoff/ | the configurations (lisdra, cds_integrator), the copied limits and the pending list |
 | tests/ | tcltest cases, and the planted faults in faults/ |
-| doc/ | design review table and design notes |
+| doc/ | design review table, design notes, crossings and the layout picture |
 
 The block decks in benches/blocks/ are listed in the configuration as `*_block` benches that no
 row reads, so they run only by hand, for example

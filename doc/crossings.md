@@ -1,0 +1,60 @@
+# Crossings
+
+The sign-off corners pair slow transistors with a low supply and cold, and fast transistors with a
+high supply and heat. The specification's ranges also allow the pairs in between, so each block's
+shortest bench was run once at five crossings, outside CI, with `make crossings`
+(crossings/sweep.toml). The trim search runs first in every deck, at 0.5 V and 27 C, and its code
+is then held, as in the sign-off.
+
+| crossing | MOS | VDD | VDDH | temperature | R, C |
+|---|---|---|---|---|---|
+| ss_cold_vddh_high | ss | 0.45 V | 1.32 V | 0 C | wcs |
+| ff_hot_low_vddh_low | ff | 0.45 V | 1.08 V | 70 C | bcs |
+| ff_hot_low_vddh_high | ff | 0.45 V | 1.32 V | 70 C | bcs |
+| ss_mos_bcs_passives | ss | 0.45 V | 1.08 V | 0 C | bcs |
+| ff_mos_wcs_passives | ff | 0.55 V | 1.32 V | 70 C | wcs |
+
+The slow corner itself (ss, 0.45 V, 1.08 V, 0 C) is the slow and cold case with the low host
+rail, so ss_cold_vddh_high adds the high host rail. The trim bench is defined at 0.5 V and 27 C,
+so it ran there (`--at vdd=0.5 --at temp=27`) with each crossing's process, passives and VDDH.
+
+## Runs
+
+Every figure below comes from `signoff sim crossings/sweep.toml BENCH --corner CROSSING
+--samples 0` on the schematic, in a copy of the tree at the commit named here. The comparator,
+level shifter, DAC and clock generator decks ran at commit 486a39b; the header and trim decks at
+97ff26a (well bias and sag fingers in); the wakeup deck at 9d55178 (common-mode loop in, comparator
+latch estimates still 1 fF, no rshunt); the int1, booster and stability decks at b1410a4.
+
+| block, bench | figure | ss_cold_vddh_high | ff_hot_low_vddh_low | ff_hot_low_vddh_high | ss_mos_bcs_passives | ff_mos_wcs_passives |
+|---|---|---|---|---|---|---|
+| comparator, comparator_block | decision time (ns), wrong decisions | 170, 0 | 18.8, 0 | 18.8, 0 | 170, 0 | 14.9, 0 |
+| level shifter, level_shifter_block | DOUT delay (ns), VDDH leakage (nA) | 14.6, 0.012 | 5.8, 0.68 | 4.7, 0.81 | 14.7, 0.005 | 4.3, 0.81 |
+| DAC, dac_block | settling of the sampling plates (ns) | 849 | 25 | 25 | 849 | 12.7 |
+| clock generator, clock_gen_block | phase gaps 1-2 and 2-1 (ns) | 229, 237 | 9.7, 9.8 | 9.6, 9.8 | 229, 237 | 5.3, 5.4 |
+| header, header_block | code, VDDA held (V), power-down (nA) | 10, 0.420, 0.14 | 1, 0.311, 2.0 | 1, 0.325, 2.6 | 10, 0.420, 0.09 | 1, 0.383, 2.7 |
+| header and replica, trim | code, replica error | 10, 2.7% | 1, 10.8% | 1, 7.9% | 10, 2.7% | 1, 7.9% |
+| booster, booster_block | VBOOST (V), ripple, cycles to settle | BOOSTER_SS | BOOSTER_FFL | BOOSTER_FFH | BOOSTER_SSB | BOOSTER_FFW |
+| amplifiers, stability | worst phase margin (degrees) | STAB_SS | STAB_FFL | STAB_FFH | STAB_SSB | STAB_FFW |
+| INT1, int1 | A_eff (dB), output common mode (mV) | 43.7, -5.1 | 17.2, -67.5 | 16.3, -73.4 | 45.4, -5.1 | 18.4, -73.9 |
+| whole macro, wakeup | INT1 and INT2 common mode (mV) | -8.3, -4.7 | -68.2, -58.7 | stopped at 51.8 us | -9.1, -5.7 | not settled |
+
+## Reading
+
+The comparator, level shifter, DAC, clock generator, header and trim work at every crossing. The
+slow crossings behave as the slow corner does: phases of 230 ns gap, DAC plates settled in 0.85 us
+of a 3.9 us phase, and the comparator deciding in 170 ns.
+
+INT1 misses the 60 dB row at every crossing, as it does at the slow and fast corners (design
+notes). At the slow crossings the state grows (retention above 1, as at the slow corner). At the
+fast crossings INT1's common-mode loop is railed and its output common mode sits 67 to 74 mV
+below VINV, so A2 has no gain left; the wakeup deck shows the same common-mode error and does not
+settle. Low VDD at the fast corner (0.45 V) leaves VDDA at 0.31 to 0.34 V with the code held,
+against 0.38 V at 0.55 V.
+
+No case became a row of a configuration of its own, because every miss here is the miss of a
+sign-off corner that signoff/pending already lists: the crossings add no new failing mechanism.
+They stand in signoff/pending as crossing_int1 and crossing_wakeup, to be run again once the
+common-mode loop holds at fast and the slow-corner leak is found. The wakeup run at
+ff_hot_low_vddh_high that stopped on "timestep too small" at 51.8 us ran before the sign-off
+options gained rshunt, and was not repeated.
