@@ -51,7 +51,8 @@ xa2 X2P X2N OUTP OUTN VDDA VSS WELL inv_amp units=60 $ settling with CT, CF, C_S
 * of the state a cycle at tt. Cross-coupled PMOS with drain and source on the opposite output
 * cancel it (and A2's gate-drain overlap). They are 5.3% wider than half of A2's PMOS so that they
 * also return the gate-source tunnelling seen through A2's gain, which is otherwise the largest
-* leak left. At ss and 0 C the excess slightly overshoots it (retention 1 + 2e-6 a cycle).
+* leak left. With OUT held at VINV by the common-mode loop the excess overshoots at ss and 0 C
+* (retention 1.00027 a cycle in the int1 bench), which is still open.
 xqxp OUTN X2P OUTN VDDA sg13_lv_pmos w=316u l=0.13u ng=32 ad=53.7p as=53.7p pd=337.4u ps=337.4u
 xqxn OUTP X2N OUTP VDDA sg13_lv_pmos w=316u l=0.13u ng=32 ad=53.7p as=53.7p pd=337.4u ps=337.4u
 

@@ -154,6 +154,29 @@ side, where the low side leaves the NMOS about 2.6 kT/q, just under the 26 dB th
 plan reading asks for. A lower well voltage would trade VDDA for a higher trip point, and was
 not tried.
 
+## Attempts on the int1_gain row
+
+The row asks for 60 dB at typical, slow and fast, on the extracted INT1. The attempts so far,
+each with the int1 bench figure it gave:
+
+1. CT's charge transferred into CF instead of shared with it (R12): 57.0 dB at typical and
+   53.3 dB at slow on the first whole-macro int1 deck; the fast run stopped.
+2. A2's gate tunnelling cancelled by cross-coupled PMOS: in the development deck 66 dB at tt;
+   the same 57.0 and 53.3 dB in the int1 deck.
+3. The int1 bench's own leak found and removed: INT2, which rails in that bench, drew its
+   changing current from INT1's header, so VDDA differed between the bench's two runs. With INT2
+   on a second header's replica slice and the retention fitted over nine cycles, typical reads
+   64.9 dB on the schematic and 59.9 dB on the extraction.
+4. Fast-corner supply held up by well bias and sag fingers (VDDA 0.39 V): the inverters have
+   their gain back (29.7 dB), but INT1's common-mode loop rails there and A2 is left with 6.4 dB,
+   so fast reads 16.9 dB.
+
+Slow reads 41.2 dB with the state growing (retention 1.00027). The tunnelling compensation was
+sized with the output common mode wherever the integrator left it; with the common-mode loop
+holding OUT at VINV it over-compensates at ss and 0 C, which a development deck with ideal
+phases also showed (retention 1.00007). This is the next thing to mend, together
+with the fast-corner common-mode loop.
+
 ## Wiring on X1 in the drawn INT1
 
 The first drawing put the Cs units at the centre of the capacitor array and A1 in the long
