@@ -22,37 +22,49 @@ away.
 
 ## Results
 
-Every figure below is from the schematic (the whole macro as transistors, with estimated wire
-loads), in the one sign-off run named below. Nothing is drawn or extracted yet, and the
-real-number model does not exist yet. signoff/pending lists every row that is not met, with its
-best figure, and every part that is not built.
+Every figure below is from the clean-clone CI run named in the last paragraph of this section:
+`signoff run` on signoff/lisdra.toml (the whole macro and its blocks as schematics with estimated
+wire loads) and on signoff/cds_integrator.toml (the int1 bench on the extracted, drawn INT1, the
+other blocks as schematics). The real-number model and the decimator are not built yet.
+signoff/pending lists every row that is not met, with its best figure, and every part that is
+not built.
 
-The run is `signoff run signoff/lisdra.toml` by .ci/run on a clean clone of commit 7471da9
-(2026-12-22). Corners: typical is tt, 0.5 V, 1.2 V, 27 C; slow is ss, 0.45 V, 1.08 V, 0 C; fast is
-ff, 0.55 V, 1.32 V, 70 C. Every bench first runs the trim search at 0.5 V and 27 C.
+Corners: typical is tt, 0.5 V, 1.2 V, 27 C; slow is ss, 0.45 V, 1.08 V, 0 C; fast is ff, 0.55 V,
+1.32 V, 70 C. Every bench first runs the trim search at 0.5 V and 27 C and holds the code it
+keeps (3, 10 and 1).
 
-| row | limit | typical | slow | fast | state |
-|---|---|---|---|---|---|
-| dc_accuracy, +1/2 of full scale | <= 2% of FS | 0.048% (mean 0.50048) | run stops at 904 of 1181 us | run stops at 981 of 1181 us | open |
-| dc_negative, -3/4 of full scale | <= 2% of FS | 0.048% (mean -0.75048) | | | met |
-| wakeup | <= 16 cycles | common modes -33 and -32 mV, never settles | common modes -50 and -42 mV, never settles | run stops | open |
-| startup | <= 16 cycles | common modes -33 and -32 mV, never settles | common modes -50 and -41 mV, never settles | 4 cycles | open |
-| power | <= 1.0 uW | 0.731 uW (VDD 0.726, VDDH 0.005) | | | met |
-| powerdown | <= 20 nA | | | 2.84 nA | met |
-| int1_gain | >= 60 dB | 57.0 dB | 53.3 dB | run stops | open |
-| int1_gain_mismatch, 10 samples | >= 60 dB | 56.2 to 58.6 dB (9 runs), one run stops | | | open |
-| stability | >= 45 degrees | 89.2 | 90.8 | 96.2 | met |
-| replica_current | <= 30% | 7.1% (code 3) | 2.7% (code 10) | 12.7% (code 1) | met |
-| replica_mismatch, 10 samples | <= 30% | 6.3 to 8.0% | | | met |
-| sndr, model_agreement | | model not built | | | open |
-| decimator rows | | not built | | | open |
+| row | limit | view | typical | slow | fast | state |
+|---|---|---|---|---|---|---|
+| dc_accuracy, +1/2 of full scale | <= 2% of FS | schematic | 0.048% (mean 0.50048) | 6.83% (mean 0.568) | run stops at 200 us | open |
+| dc_negative, -3/4 of full scale | <= 2% of FS | schematic | 0.096% | | | met |
+| wakeup | <= 16 cycles | schematic | 3 | 2 | never settles (common modes -88 and -79 mV) | open |
+| startup | <= 16 cycles | schematic | 4 | 3 | never settles (common modes -87 and -78 mV) | open |
+| power | <= 1.0 uW | schematic | 0.729 uW | | | met |
+| powerdown | <= 20 nA | schematic | | | 3.57 nA | met |
+| int1_gain | >= 60 dB | schematic | 64.9 dB | 43.6 dB | 16.9 dB | open |
+| int1_gain (cds_integrator) | >= 60 dB | extracted INT1 | 59.87 dB | 41.9 dB | 21.4 dB | open |
+| int1_gain_mismatch, 10 samples | >= 60 dB | schematic | 60.3 to 76.3 dB | | | met |
+| stability | >= 45 degrees | schematic | 90.7 | 90.8 | 90.5 | met |
+| replica_current | <= 30% | schematic | 7.11% (code 3) | 2.73% (code 10) | 7.93% (code 1) | met |
+| replica_mismatch, 10 samples | <= 30% | schematic | 6.3 to 8.0% | | | met |
+| INT1 drawn: DRC, LVS, extraction | zero errors, match | layout | | | | met |
+| sndr, model_agreement | | model | not built | | | open |
+| decimator rows | | | not built | | | open |
+
+Beside the rows, the int1 bench prints at typical (extracted INT1): VDDA 0.324 V, A2's loaded
+gain 34.3 dB, tau of 0.26 us for A2 in phase 1 and 1.81 us for A1 in phase 2, a Y1 peak of
+21.6 mV, an output common mode 1.5 mV below VINV, 30.5 fF of devices on X1 (the extraction adds
+12.8 fF of wiring) and 0.33 fF of X1-Y1 residual. At fast it prints VDDA 0.387 V with the
+inverter wells on VDDH, but A2's gain is only 8.5 dB there because INT1's common-mode loop is
+railed (design notes). The dc bench at typical prints INT1 and INT2 peaks of 12.7 and 7.6 mV a
+side and common modes 5.3 and 3.6 mV below VINV. Outside CI, comparator_offset_block gives an
+offset of 3 sigma 7.7, 8.4 and 7.4 mV over 10 fixed-seed samples at typical, slow and fast, and
+int2_gain gives INT2's loaded gain at +-35 mV a side as 33.4, 35.6 and 25.9 dB (`make
+offsets`). doc/crossings.md gives each block's shortest bench at the crossings of the ranges.
 
 "Run stops" means that ngspice ended the transient with "timestep too small" before the bench's
-last cycle, so the row has no figure there; the design notes say what is known of the cause.
-Beside the rows, the dc bench at typical prints INT1 and INT2 peaks of 12.5 and 7.3 mV a side,
-a VDD current of 1454 nA and both common modes 38 to 39 mV below VINV. The int1 bench at typical
-prints tau 0.18 us for A2 in phase 1 and 1.20 us for A1 in phase 2, 30.5 fF on X1, 0.35 fF of
-X1-Y1 residual, a Y1 peak of 22 mV and 33.4 dB of A2 gain.
+last cycle, so the row has no figure there. The run is .ci/run on a clean clone of commit
+CI_COMMIT (2026-12-22).
 
 ## Commands
 
@@ -117,21 +129,22 @@ reads the IMON current after it settles, and keeps the code nearest 160 nA (scri
 
 ## Run time
 
-From the same run on this machine's 8 cores (ngspice's analysis time, so CPU seconds, with
-eight runs sharing the cores):
+From the same run on this machine's 8 cores, with both configurations running side by side
+(ngspice's analysis time, so CPU seconds, with up to 16 runs sharing the cores):
 
 | run | time |
 |---|---|
-| CPU per clock cycle of the whole-modulator deck (dc, typical) | 6.2 s |
-| dc, 150 cycles, one corner | 16.5 min |
-| dc_negative | 16 min |
-| wakeup and startup, 32 cycles | 4 to 5 min |
-| int1, two runs of 40 cycles | about 13 min |
+| CPU per clock cycle of the whole-modulator deck (dc) | 8.7 s at typical, 9.6 s at slow |
+| dc, 150 cycles, one corner | 24 to 26 min |
+| int1, two runs of 22 cycles and the probes, schematic | about 7 min |
+| int1 on the extracted INT1 | about 20 min |
+| wakeup and startup, 32 cycles | about 5 min |
 | trim, stability, powerdown | under 1 min each |
-| whole CI run | 40 min |
+| whole CI run | CI_MINUTES min |
 
-The dc run misses the 15-minute budget of one whole-modulator run by a minute and a half; about
-1000 time points a cycle go to the two clock edges. The run has not been timed on a 2-core machine.
+The run misses the 30-minute aim. The dc runs, which share the cores with everything else, set
+its length; the trim search that opens every deck costs about 3.6 minutes of each int1 run.
+The run has not been timed on a 2-core machine.
 
 ## Layout of the repository
 

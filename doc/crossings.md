@@ -34,16 +34,22 @@ latch estimates still 1 fF, no rshunt); the int1, booster and stability decks at
 | clock generator, clock_gen_block | phase gaps 1-2 and 2-1 (ns) | 229, 237 | 9.7, 9.8 | 9.6, 9.8 | 229, 237 | 5.3, 5.4 |
 | header, header_block | code, VDDA held (V), power-down (nA) | 10, 0.420, 0.14 | 1, 0.311, 2.0 | 1, 0.325, 2.6 | 10, 0.420, 0.09 | 1, 0.383, 2.7 |
 | header and replica, trim | code, replica error | 10, 2.7% | 1, 10.8% | 1, 7.9% | 10, 2.7% | 1, 7.9% |
-| booster, booster_block | VBOOST (V), ripple, cycles to settle | BOOSTER_SS | BOOSTER_FFL | BOOSTER_FFH | BOOSTER_SSB | BOOSTER_FFW |
-| amplifiers, stability | worst phase margin (degrees) | STAB_SS | STAB_FFL | STAB_FFH | STAB_SSB | STAB_FFW |
+| booster, booster_block | VBOOST (V), ripple, cycles to settle | 0.746, 15.1%, 2 | 0.766, 7.0%, 3 | 0.766, 7.0%, 3 | 0.728, 17.2%, 2 | 0.968, 5.5%, 3 |
+| amplifiers, stability | worst phase margin (degrees) | stopped | 92.7 | 93.7 | stopped | 90.5 |
 | INT1, int1 | A_eff (dB), output common mode (mV) | 43.7, -5.1 | 17.2, -67.5 | 16.3, -73.4 | 45.4, -5.1 | 18.4, -73.9 |
 | whole macro, wakeup | INT1 and INT2 common mode (mV) | -8.3, -4.7 | -68.2, -58.7 | stopped at 51.8 us | -9.1, -5.7 | not settled |
 
 ## Reading
 
-The comparator, level shifter, DAC, clock generator, header and trim work at every crossing. The
-slow crossings behave as the slow corner does: phases of 230 ns gap, DAC plates settled in 0.85 us
-of a 3.9 us phase, and the comparator deciding in 170 ns.
+The comparator, level shifter, DAC, clock generator, header, trim and booster work at every
+crossing. The slow crossings behave as the slow corner does: phases of 230 ns gap, DAC plates
+settled in 0.85 us of a 3.9 us phase, and the comparator deciding in 170 ns. The booster's ripple
+(15 to 17% at the slow crossings) is over the plan's 2%, as at the slow corner, but VBOOST
+settles in 2 or 3 cycles everywhere.
+
+The stability deck stopped on "timestep too small" at 1.9 us at both slow crossings, in one of
+its held-phase transients, so it gave no margin there; at the fast crossings every loop has at
+least 90.5 degrees.
 
 INT1 misses the 60 dB row at every crossing, as it does at the slow and fast corners (design
 notes). At the slow crossings the state grows (retention above 1, as at the slow corner). At the
@@ -52,9 +58,10 @@ below VINV, so A2 has no gain left; the wakeup deck shows the same common-mode e
 settle. Low VDD at the fast corner (0.45 V) leaves VDDA at 0.31 to 0.34 V with the code held,
 against 0.38 V at 0.55 V.
 
-No case became a row of a configuration of its own, because every miss here is the miss of a
-sign-off corner that signoff/pending already lists: the crossings add no new failing mechanism.
-They stand in signoff/pending as crossing_int1 and crossing_wakeup, to be run again once the
-common-mode loop holds at fast and the slow-corner leak is found. The wakeup run at
-ff_hot_low_vddh_high that stopped on "timestep too small" at 51.8 us ran before the sign-off
-options gained rshunt, and was not repeated.
+No case became a row of a configuration of its own. Every INT1 and wakeup miss here is the miss
+of a sign-off corner that signoff/pending already lists, and the stability stop is a simulation
+that did not finish rather than a margin that was missed. They stand in signoff/pending as
+crossing_int1, crossing_wakeup and crossing_stability, to be run again once the common-mode loop
+holds at fast and the slow-corner leak is found. The wakeup run at ff_hot_low_vddh_high that
+stopped on "timestep too small" at 51.8 us ran before the sign-off options gained rshunt, and was
+not repeated.
