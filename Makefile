@@ -50,7 +50,7 @@ convert:
 	$(SIGNOFF) sim $(CONFIG) dc --corner typical
 
 # A_eff at a second trim code, for its slope against the amplifier gain (typical, schematic)
-int1-slope: layout
+int1-slope:
 	$(SIGNOFF) sim $(CONFIG) int1 --corner typical --samples 0 --at slope=1
 
 # comparator offset over 10 fixed-seed mismatch samples, and INT2's loaded gain, at each corner

@@ -4,8 +4,8 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it, working from the
 specification and the plan alone, and again after the first cells landed. The table keeps each
 finding, its fix and the test or run that covers it. "Run" names the sign-off bench and corner
-whose figure is quoted in the README; "not yet run" means the bench or block is not built yet, and
-the item stands in signoff/pending.
+whose figure is quoted in the README; "not yet run" marks a run that has not been made, because
+its bench or block is not built yet or because it was not run on the present cells.
 
 .. list-table::
    :header-rows: 1
@@ -87,8 +87,10 @@ the item stands in signoff/pending.
      - high
      - CT beside CF in phase 1 shares its charge with the accumulator, so A_eff falls to about A^2.
      - CT goes from X2 to VINV in phase 1, so its whole charge enters CF; CF = 2.56 pF.
-     - Run: int1 prints aeff_db at every corner (README). The slope of A_eff against A at two
-       gains runs with `make int1-slope` (the int1 bench with slope=1), outside CI.
+     - Run: int1 prints aeff_db at every corner (README). `make int1-slope` (the int1 bench with
+       slope=1 at typical, outside CI, commit 550754b) took the code from 3 to 5: A2's gain rose
+       from 34.25 to 34.53 dB and A_eff from 64.92 to 66.15 dB, a slope of 4.5 dB/dB. The step
+       in gain is too small to pin the slope near 3; a wider step is not yet run.
    * - R13
      - high
      - Capacitance from X1 to ground divides A_eff by (Cs + C_X1)/Cs.

@@ -64,7 +64,7 @@ offsets`). doc/crossings.md gives each block's shortest bench at the crossings o
 
 "Run stops" means that ngspice ended the transient with "timestep too small" before the bench's
 last cycle, so the row has no figure there. The run is .ci/run on a clean clone of commit
-CI_COMMIT (2026-12-22).
+550754b (2026-12-22), which exited 0 in 36 minutes.
 
 ## Commands
 
@@ -140,7 +140,7 @@ From the same run on this machine's 8 cores, with both configurations running si
 | int1 on the extracted INT1 | about 20 min |
 | wakeup and startup, 32 cycles | about 5 min |
 | trim, stability, powerdown | under 1 min each |
-| whole CI run | CI_MINUTES min |
+| whole CI run | 36 min |
 
 The run misses the 30-minute aim. The dc runs, which share the cores with everything else, set
 its length; the trim search that opens every deck costs about 3.6 minutes of each int1 run.
