@@ -57,10 +57,12 @@ gain 34.3 dB, tau of 0.26 us for A2 in phase 1 and 1.81 us for A1 in phase 2, a 
 12.8 fF of wiring) and 0.33 fF of X1-Y1 residual. At fast it prints VDDA 0.387 V with the
 inverter wells on VDDH, but A2's gain is only 8.5 dB there because INT1's common-mode loop is
 railed (design notes). The dc bench at typical prints INT1 and INT2 peaks of 12.7 and 7.6 mV a
-side and common modes 5.3 and 3.6 mV below VINV. Outside CI, comparator_offset_block gives an
-offset of 3 sigma 7.7, 8.4 and 7.4 mV over 10 fixed-seed samples at typical, slow and fast, and
-int2_gain gives INT2's loaded gain at +-35 mV a side as 33.4, 35.6 and 25.9 dB (`make
-offsets`). doc/crossings.md gives each block's shortest bench at the crossings of the ranges.
+side and common modes 5.3 and 3.6 mV below VINV. Outside CI (`make offsets`),
+comparator_offset_block gave an offset of 3 sigma 7.7, 8.4 and 7.4 mV over 10 fixed-seed samples
+at typical, slow and fast (run at commit 486a39b, when the latch nodes carried 1 fF), and
+int2_gain gave INT2's loaded gain at +-35 mV a side as 33.4, 35.6 and 25.9 dB (run on the cells
+of commit 97ff26a, before INT1's common-mode loop); neither was repeated on the present cells.
+doc/crossings.md gives each block's shortest bench at the crossings of the ranges.
 
 "Run stops" means that ngspice ended the transient with "timestep too small" before the bench's
 last cycle, so the row has no figure there. The run is .ci/run on a clean clone of commit
