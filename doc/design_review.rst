@@ -163,9 +163,10 @@ A second reading of the plan raised four more cases.
    * - S3
      - The allowed 30 mV comparator offset moves INT2 by 15 mV a side, past the swing over which
        its gain is specified.
-     - comparator_offset_block over 10 fixed mismatch samples: 3 sigma 7.7, 8.4 and 7.4 mV at
-       typical, slow and fast, under 15 mV. int2_gain: 33.4, 35.6 and 25.9 dB at +-35 mV a side
-       at typical, slow and fast, so the fast corner misses 26 dB by 0.1 dB. Feeding that gain to
+     - comparator_offset_block over 10 fixed mismatch samples (commit 486a39b): 3 sigma 7.7, 8.4
+       and 7.4 mV at typical, slow and fast, under 15 mV. int2_gain (cells of commit 97ff26a):
+       33.4, 35.6 and 25.9 dB at +-35 mV a side at typical, slow and fast, so the fast corner
+       misses 26 dB by 0.1 dB. Neither is repeated on the present cells. Feeding that gain to
        the model waits for the model.
      - run at every corner; the fast gain stays listed in signoff/pending
    * - S4
