@@ -8,7 +8,7 @@ all: test
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-# the drawn INT1, read by signoff/cds_integrator.toml and signoff/lisdra.toml
+# the drawn INT1, read by signoff/cds_integrator.toml
 layout: build/layout/int1.gds
 
 build/layout/int1.gds: layout/int1.tcl

@@ -1,5 +1,6 @@
 * Decks set vin_fs (input, full-scale units), ten (EN rise), supply_t0 and tramp (supply ramp),
-* and instantiate their own xdut. The trim search alters vsup, ven and vclkgate and puts them back.
+* and instantiate their own xdut. The trim search alters vsup, ven and vclkgate, and its reset
+* puts them back.
 .param tclk = 7.8125u
 .param tedge = 5n
 .param vcm = {vdd/2}

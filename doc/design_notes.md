@@ -263,3 +263,7 @@ non-overlap gap of 8 ns at fast.
   gmin as well as with the deck's 1e-14, and went away with rshunt = 1e12 (1 pS from every node to
   ground, 200 times less than the gate tunnelling that A2's compensation already cancels). The
   fast wakeup deck then ran to its end too. The sign-off options now carry rshunt = 1e12.
+- With rshunt in, the stability deck still stopped with "timestep too small" at 1.9 us, in one
+  of its held-phase transients, at both slow crossings of doc/crossings.md (ss and 0 C with VDDH
+  at 1.32 V, and with best-case passives), while it ran through at the slow corner itself. The
+  cause is not found and the case is listed in signoff/pending.
