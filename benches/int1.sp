@@ -113,7 +113,7 @@ let kick_off_end = kick_off + 20n
 let kick_negative = -kick_c
 
 * SECOND CONDITION
-* Only with slope=1: the same pair of runs with the trim code moved by trim_step, which lowers
+* Only with slope=1: the same pair of runs with the trim code moved by trim_step, which moves
 * VDDA and with it both amplifiers' gain, gives the slope of A_eff against A2's loaded gain.
 let code_second = $best_code + trim_step_c
 if code_second < 0
