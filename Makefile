@@ -8,13 +8,18 @@ all: test
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-# the drawn INT1, read by signoff/cds_integrator.toml
-layout: build/layout/int1.gds
+# the drawn INT1, read by both configurations; lisdra.toml simulates its merged extraction
+layout: build/layout/int1.gds build/layout/int1.spice
 
 build/layout/int1.gds: layout/int1.tcl
 	mkdir -p build
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/int1.tcl > build/layout.log 2>&1 </dev/null
 	@test -s build/layout/int1.gds || { tail -20 build/layout.log; echo "layout/int1.tcl wrote no GDS" >&2; exit 1; }
+
+build/layout/int1.spice: build/layout/int1.gds layout/extract.tcl
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl > build/extract.log 2>&1 </dev/null
+	@test -s $@ || { tail -20 build/extract.log; echo "layout/extract.tcl wrote no netlist" >&2; exit 1; }
 
 # the picture in doc/
 layout-png: build/layout/int1.gds

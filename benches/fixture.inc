@@ -6,6 +6,7 @@
 .param vcm = {vdd/2}
 .param vin_diff = {vin_fs*0.4}
 .param i_rep = 160n
+.param trim_ramp = 2u
 
 * SUPPLIES
 vsup vdd_s 0 pwl(0 {supply_t0} {tramp} {vdd})
@@ -56,6 +57,7 @@ cdout dout 0 50f
 .csparam supply_t0_c = {supply_t0}
 .csparam tramp_c = {tramp}
 .csparam i_rep_c = {i_rep}
+.csparam trim_ramp_c = {trim_ramp}
 .csparam tclk_c = {tclk}
 .csparam tedge_c = {tedge}
 .csparam ten_c = {ten}

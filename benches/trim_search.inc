@@ -5,7 +5,7 @@
 .save i(vimon) v(xdut.vdda) v(xdut.vddr)
 .control
 option temp=27
-alter @vsup[pwl] = [ 0 0 2u 0.5 ]
+alter @vsup[pwl] = [ 0 0 $&trim_ramp_c 0.5 ]
 alter @ven[pulse] = [ $&vddh_c $&vddh_c 0 20n 20n 1 2 ]
 alter vclkgate dc = 0
 

@@ -107,8 +107,10 @@ its bench or block is not built yet or because it was not run on the present cel
      - Each CMFB of four 0.8 pF capacitors loaded the integrators and leaked the state.
      - INT2's CMFB is sized from the common-mode error (about 0.25 correction a cycle). INT1's
        loop moves no charge on X2: A3 integrates the sensed common mode and drives X2 through
-       CCM, so it cannot leak the differential state through X2. INT1's error shrinks 0.55 to
-       0.74 a cycle in the wakeup deck, short of the 2x a cycle.
+       CCM, so it cannot leak the differential state through X2. Small sinks on X1, driven
+       from A3's output, carry the gate-tunnelling charge that arrives every cycle and the
+       well ramp's charge at fast. INT1's error shrinks 0.55 to 0.74 a cycle in the wakeup deck
+       at typical, short of the 2x a cycle.
      - Run: int1 prints out_cm_mv and aeff_db with the loop in place; dc and wakeup print
        int1_cm_mv and int2_cm_mv. The shrink per cycle stays listed in signoff/pending.
    * - R16

@@ -16,8 +16,8 @@ random seed 1
 # wiring left to right, "top" draws a device with its gate contacts on top and no gate ring.
 # A side and B side copies alternate (ABBA) wherever a pair must match.
 set switches {
-    {n 1   0.13 1 SAMPLEP P2B  VINP}
-    {n 1   0.13 1 SAMPLEP P1B  VFBP}
+    {n 2   0.13 2 SAMPLEP P2B  VINP}
+    {n 2   0.13 2 SAMPLEP P1B  VFBP}
     {n 1   0.13 1 Y1P     P2B  TRANSBOTP}
     {n 1   0.13 1 X2P     P1EB TRANSTOPP}
     {n 1   0.13 1 VINV    P1B  TRANSBOTP}
@@ -27,6 +27,7 @@ set switches {
     {n 0.5 0.13 1 VINV    P1B  SENSEBOTP}
     {n 0.5 0.13 1 CMSUM   P1EB SENSETOPP}
     {n 0.5 2    4 VSS     CMSUM CONTROL}
+    {n 0.15 0.3 1 VSS     CONTROL SINKGATE top}
     {n 0.5 0.13 1 CMSUM   P1EB SENSETOPN}
     {n 0.5 0.13 1 VINV    P1B  SENSEBOTN}
     {n 0.5 0.13 1 VINV    P2EB SENSETOPN}
@@ -35,8 +36,8 @@ set switches {
     {n 1   0.13 1 VINV    P1B  TRANSBOTN}
     {n 1   0.13 1 X2N     P1EB TRANSTOPN}
     {n 1   0.13 1 Y1N     P2B  TRANSBOTN}
-    {n 1   0.13 1 SAMPLEN P1B  VFBN}
-    {n 1   0.13 1 SAMPLEN P2B  VINN}
+    {n 2   0.13 2 SAMPLEN P1B  VFBN}
+    {n 2   0.13 2 SAMPLEN P2B  VINN}
 }
 # The gate ring's metal1 runs beside every strip, so it is left off wherever X1 is a terminal.
 set a1_n_a {n 0.5 2 2 VSS X1P Y1P top}
@@ -48,6 +49,8 @@ set q_b {p 5.3 0.13 2 Y1P X1N Y1P {top m}}
 set x1_switches {
     {n 0.5 0.13 1 X1P P2EB TRANSTOPP top}
     {n 0.5 0.13 1 X1P P1EB HOLDTOPP top}
+    {n 0.15 0.13 1 X1P SINKGATE VSS top}
+    {n 0.15 0.13 1 X1N SINKGATE VSS {top m}}
     {n 0.5 0.13 1 X1N P1EB HOLDTOPN {top m}}
     {n 0.5 0.13 1 X1N P2EB TRANSTOPN {top m}}
 }
@@ -56,6 +59,7 @@ set a2_n_b {n 0.5 2 10 VSS X2N OUTN}
 set a2_p_a {p 10 0.3 10 VDDA X2P OUTP}
 set a2_p_b {p 10 0.3 10 VDDA X2N OUTN}
 set a3_p {p 10 0.3 4 VDDA CMSUM CONTROL}
+set a4_p {p 4 0.3 1 VDDA SINKGATE SINKGATE}
 set qx_a {p 9.875 0.13 8 OUTN X2P OUTN}
 set qx_b {p 9.875 0.13 8 OUTP X2N OUTP}
 
@@ -63,11 +67,11 @@ set qx_b {p 9.875 0.13 8 OUTP X2N OUTP}
 # follow each other left to right. The first amplifier is a mirrored cluster in a row of its own
 # between the channel and the capacitor array, right under the two Cs units, so X1P and X1N stay
 # out of the channel and are short and alike: neutralization (VDDA well), A1's PMOS (WELL well),
-# then A1's NMOS and the X1 switches at the middle. That row is drawn upside down, with its
-# channel-side strips facing down, and X1 joins on a bus above it.
+# then A1's NMOS, the X1 switches and the two sinks at the middle. That row is drawn upside down,
+# with its channel-side strips facing down, and X1 joins on a bus above it.
 set a2_nmos {}
 foreach step {1 2 3} {lappend a2_nmos $a2_n_a $a2_n_b $a2_n_b $a2_n_a}
-set a2_pmos [list $a3_p]
+set a2_pmos [list $a3_p $a4_p]
 foreach step {1 2 3} {lappend a2_pmos $a2_p_a $a2_p_b $a2_p_b $a2_p_a}
 set qx_pmos {}
 foreach step {1 2} {lappend qx_pmos $qx_a $qx_b $qx_b $qx_a}
@@ -108,16 +112,17 @@ set sense_columns {DUMMY SENSEP CINT SENSEN DUMMY}
 # PORTS AND ROUTING CHANNEL
 set ports {VINP VINN VFBP VFBN OUTP OUTN VINV VDDA VSS P1B P2B P1EB P2EB WELL}
 set inner {X1P X1N Y1P Y1N X2P X2N SAMPLEP SAMPLEN TRANSTOPP TRANSTOPN TRANSBOTP TRANSBOTN
-    HOLDTOPP HOLDTOPN SENSETOPP SENSETOPN SENSEBOTP SENSEBOTN CMSUM CONTROL}
+    HOLDTOPP HOLDTOPN SENSETOPP SENSETOPN SENSEBOTP SENSEBOTN CMSUM CONTROL SINKGATE}
 
 # Track order, from the transistor row up. The amplifier row sits over A2's NMOS, whose nets all
 # lie at or below VSS, while the amplifier row's nets lie at or above it, so risers from above
 # and below never meet. OUT and X2 are ordered P and N about the middle, as are the plates that
 # switch onto X1 about Y1, so that each side couples alike. Those plates are also kept away from
-# the clocks.
+# the clocks. SINKGATE rises from the amplifier row as well, so it lies above VSS, between the
+# two supplies.
 set tracks {VINP VINN VFBP VFBN SAMPLEP SAMPLEN TRANSBOTP TRANSBOTN SENSETOPP SENSETOPN
     SENSEBOTP SENSEBOTN CMSUM CONTROL P1B P2B VINV {} OUTP {} X2P X2N {} OUTN
-    VSS P1EB P2EB VDDA WELL TRANSTOPP HOLDTOPP Y1P Y1N HOLDTOPN TRANSTOPN}
+    VSS P1EB P2EB VDDA SINKGATE WELL TRANSTOPP HOLDTOPP Y1P Y1N HOLDTOPN TRANSTOPN}
 set track_pitch 1.2
 set channel_y 9.0
 
@@ -188,6 +193,22 @@ proc riser {x y net} {
     stack $x $top 3 4
 }
 
+# Fingers narrower than the diffusion contact (0.16 um and its two 0.07 um surrounds) get
+# dogbone contacts, which the generator puts 0.03 um further from the gate.
+proc narrow {w} {
+    return [expr {$w < 0.3}]
+}
+
+proc finger_pitch {w l} {
+    return [expr {$l + ([narrow $w] ? 0.44 : 0.38)}]
+}
+
+# Gate edge to the centre of its contact. The generator centres a cell on its bounding box, so a
+# top contact sits (w + reach) / 2 + 0.015 um above the origin.
+proc gate_reach {w} {
+    return [expr {[narrow $w] ? 0.3 : 0.22}]
+}
+
 set cells [dict create]
 proc device {model w l nf style} {
     global cells
@@ -197,6 +218,11 @@ proc device {model w l nf style} {
             set gates {conn_gates 1 gate_ring 0 topc 1 botc 0}
         } else {
             set gates {conn_gates 1 gate_ring 1}
+        }
+        # On a narrow finger the generator leaves a long gate's contact 0.12 um from the drain's
+        # Metal1 and adds 0.075 um to a short one, so both are asked for at 0.3 um.
+        if {[narrow $w]} {
+            lappend gates gate_to_polycont [expr {$l < 0.3 ? 0.225 : 0.3}]
         }
         set name [magic::gencell_makecell sg13g2::sg13_lv_${model}mos w $w l $l nf $nf \
             guard 0 {*}$gates viagate 0]
@@ -212,7 +238,7 @@ proc place {name x y} {
 
 proc ring_of {entry} {
     lassign $entry model w l nf
-    return [expr {$nf * ($l + 0.38) / 2.0 + 0.49}]
+    return [expr {$nf * [finger_pitch $w $l] / 2.0 + 0.49}]
 }
 
 # Width of a device's footprint in the row
@@ -228,7 +254,7 @@ proc transistor {x0 entry} {
     lassign $entry model w l nf even gate odd options
     set mirror [expr {"m" in $options}]
     set style [expr {"top" in $options ? "top" : "ring"}]
-    set pitch [expr {$l + 0.38}]
+    set pitch [finger_pitch $w $l]
     set half [expr {$nf * $pitch / 2.0}]
     set ring [ring_of $entry]
     if {$mirror} {
@@ -249,7 +275,7 @@ proc transistor {x0 entry} {
     # when the row is upside down.
     set gx [expr {$x - $ring - 0.6}]
     if {$style eq "top"} {
-        set gy [expr {$row_sign * ($w / 2.0 + 0.125)}]
+        set gy [expr {$row_sign * (($w + [gate_reach $w]) / 2.0 + 0.015)}]
         frect metal1 [expr {$gx - 0.25}] [expr {$gy - 0.08}] $x [expr {$gy + 0.08}]
     } else {
         set gy 0
@@ -257,6 +283,15 @@ proc transistor {x0 entry} {
     }
     stack [fx $gx] [fy $gy] 1 3
     riser [fx $gx] [fy $gy] $gate
+
+    # A narrow finger's contact pads are under Metal1's minimum area, so they grow away from
+    # the gate contact.
+    if {[narrow $w]} {
+        for {set k 0} {$k <= $nf} {incr k} {
+            set sx [fx [expr {$x - $half + $k * $pitch}]]
+            rect metal1 [expr {$sx - 0.15}] [expr {[fy 0] - 0.36}] [expr {$sx + 0.15}] [expr {[fy 0] - 0.03}]
+        }
+    }
 
     # odd strips up to their bus, and the even ones too when both are the same net
     set joined [expr {$even eq $odd && $style eq "top"}]

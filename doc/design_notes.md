@@ -118,15 +118,32 @@ units the wakeup deck at typical closed in 3 cycles, with INT1 and INT2 at -3.1 
 error shrank 0.74, 0.64, 0.59 and 0.55 a cycle from cycle 4. CCM on X2 raised A2's time
 constant in phase 1 from 0.18 to 0.26 us at typical (int1 deck).
 
-At the fast corner the loop does not hold. The fast wakeup deck (ff, 0.55 V, 70 C, with every
-INT1 node saved) ends with INT1's output common mode 88 mV below VINV and INT2's 79 mV below,
-while A3's output CONTROL sits at 1 mV from the first cycles on and its input CMSUM at 0.20 V
-against VINV 0.116 V: A3 is railed. X2 sits at 0.128 V, 12 mV above VINV. Because the loop moves
-no charge on X2, it can cancel a fixed common-mode charge but not one that arrives every cycle.
-Our reading, not yet checked by a run, is that at fast the trip points of A1, A2 and the bias
-copy differ enough for CT's transfer (bottom plate from Y1 to VINV, top plate from X1 to X2) to
-bring common-mode charge each cycle, so A3 ramps until it rails. This is not mended, and
-wakeup, startup and int1 at fast stay open.
+At the fast corner the loop did not hold: the fast wakeup deck ended with INT1's and INT2's
+output common modes 88 and 79 mV below VINV, with A3's output CONTROL at 1 mV from the first
+cycles. Our first reading, common-mode charge from CT's transfer, was wrong: development decks
+with ideal phases and a meter on every element on X2 (ff, 0.55 V, 70 C) showed CT moving only
+0.03 to 0.07 fC a cycle. Two other causes were found:
+
+- The well ramp leaves X2 beyond the loop's reach. With the wells going to VDDH, A2's PMOS gates
+  push -363 fC onto X2 (against -70 fC with the wells at VDDA), and CONTROL, which can only go up
+  from ground, can take at most about 146 fC out through CCM. With CONTROL held at 0, 0.2 and
+  0.39 V, OUT sat 84, 109 and 114 mV low.
+- Gate tunnelling of A2's PMOS brings common-mode charge every cycle, which a loop that moves no
+  charge on X2 can follow only by ramping CONTROL: about 3.1 fC a cycle a side at fast and 0.4 to
+  0.5 fC at typical. In a 150-cycle typical deck CONTROL fell 0.19 mV a cycle, so the loop would
+  also have railed at typical after about 400 cycles.
+
+Fix: a small sink on each X1, driven from CONTROL through an inverting stage (xa4n with a
+diode-connected xa4p), takes the tunnelling and start-up charge off X1, and CT carries it out of
+X2 a cycle later. CONTROL settles where the sinks match the tunnelling, near 0.2 V at every
+corner. On X1 the sinks' drain conductance sees only A1's input error, about 1/35 of X2's; the
+same sinks on X2 gave 57.3 dB at typical and 35.9 dB at fast in the int1 bench. The sinks are
+minimum length because 0.2 to 1 um long ones leak 0.44 to 2.7 nA at ff and 70 C with no gate
+drive, above the tunnelling they must match, and a 1 um diode load gave too little range for
+the wake-up (INT2 inside 20 mV only at cycle 15 in a development deck). With the 4 um load the
+fast wakeup deck closes in 8 cycles and the fast startup deck in 9; typical and slow stay at 3
+and 2. Resizing the capacitors alone (32 units of CCM, 2 of Cint) brought X2 within 1 mV but
+left OUT 19 to 31 mV low and falling.
 
 ## Inverter gain at the fast corner
 
@@ -171,11 +188,27 @@ each with the int1 bench figure it gave:
    their gain back (29.7 dB), but INT1's common-mode loop rails there and A2 is left with 6.4 dB,
    so fast reads 16.9 dB.
 
-Slow reads 41.2 dB with the state growing (retention 1.00027). The tunnelling compensation was
-sized with the output common mode wherever the integrator left it; with the common-mode loop
-holding OUT at VINV it over-compensates at ss and 0 C, which a development deck with ideal
-phases also showed (retention 1.00007). This is the next thing to mend, together
-with the fast-corner common-mode loop.
+5. The tunnelling sinks on X1 that hold the output common mode (above): fast rises to 38.0 dB
+   with A2 back at 30 dB, typical reads 65.7 dB, slow 42.9 dB (schematic).
+6. The int1 bench's second leak found and removed: the railing INT2 took VINV from the bias
+   cell that INT1 uses, and its plate charge pulled VINV 11 mV down early in every phase 2.
+   Through an ideal buffer, slow reads 50.3 dB on the schematic; typical and fast do not move.
+7. The compensation width at fast, in a development deck with the sinks: 316 um gives 39.0 dB,
+   340 um 58.2 dB and 364 um 41.0 dB (over-compensated). The width that nulls the leak goes as
+   1/A2 (5.6% over half of A2's PMOS at ss, 6.5% at tt, about 12% at ff), because the excess
+   returns the gate-source tunnelling that reaches OUT through A2's gain. One fixed width cannot
+   hold both typical and fast: 340 um would leave typical about 7e-5 a cycle over-compensated.
+
+What is left at slow is A2's settling. The held code passes only about a third of the typical
+current at ss, 0.45 V and 0 C (INT1 draws 310 nA against 1.02 uA), so A2's phase-1 time constant
+is 0.83 us against 0.25 us, and phase 1 starts about 0.55 us after the CLK edge there. In a
+development deck with ideal phases and supplies the growth was +2.65e-5 a cycle at slow and
+went away when the clock period was doubled; with A2 at 90 units (and the pair scaled) it fell
+to +2.1e-6. The extraction's 0.42 pF of wiring on each X2 raises the time constant to 1.05 us
+(43.8 dB at slow on the merged extraction, with the buffered VINV and before the sinks). The candidates, none yet
+tried in the whole macro: a header whose current depends less on VDD and temperature, less load
+on X2 (CCM is 1.26 pF a side and could shrink now that the sinks carry the steady charge), and
+a compensation excess switched in by the fast-process decode, as the wells are.
 
 ## Wiring on X1 in the drawn INT1
 
@@ -194,6 +227,78 @@ extraction then gives 12.8 fF on each X1 and 0.23 fF of X1-Y1 wiring residual a 
 slips were found by DRC and LVS on the way: Magic's `getcell` places a cell's bounding-box corner
 rather than its origin, and `load int1` drew on top of a stale view until the script deleted
 its old output first.
+
+## The tunnelling sinks in the drawing
+
+The two sinks sit in the mirrored A1 cluster beside the X1 switches, xa4n in the main NMOS row
+and xa4p beside A3's PMOS. Their 0.15 um fingers first failed DRC (Metal1 area and spacing,
+Metal2 width): under 0.3 um the kit's generator draws dogbone contacts 0.03 um further from the
+gate, with pads of 0.063 um2 of Metal1, and puts the gate contact 0.12 um from the drain. The
+script now spaces narrow fingers by l + 0.44 um, asks the generator for the gate contact's
+distance, and patches each narrow pad's Metal1. The cluster grew by 4 um a side, which moved the
+neutralization PMOS under CH's Y1 line: X1 carries 13.8 fF of wiring a side (12.8 before) and
+the X1-Y1 wiring residual rose from 0.22 to 0.41 fF a side. The int1 bench on the flat
+extraction gave 59.22 dB at typical with the sinks; no schematic figure of the same cells was
+taken beside it, so the loss was not split between the sinks and the wiring.
+
+## A redraw of the plates that lost gain
+
+The plates switched onto X1 (TRANSTOP and HOLDTOP) carried 47 to 58 fF of wiring each, besides
+the coupling to their own other plate. A development copy of the int1 bench on the extraction
+with all 186 fF of that wiring deleted gave 61.46 dB at typical, against 59.87 dB, so it costs
+about 1.6 dB. A redraw that made CT and CH compact column pairs beside Cs, with their top plates
+dropping straight onto the A1 cluster, cut it to about 8 fF a plate with DRC and LVS clean, but
+the bench on its extraction gave 57.32 dB. Putting the old plate couplings back into that
+extraction moved the figure by at most 0.25 dB, so something else in the new arrangement costs
+2.5 to 4 dB; it was not found (Y1P's track beside WELL, CT units coupling to X1 and the clock
+risers near the X1 bus are suspects, none tested). The redraw was not kept.
+
+## Extracted INT1 in the whole-modulator benches
+
+Magic's flat extraction, which signoff/cds_integrator.toml simulates, gives every finger its own
+device (348 MOS where the schematic has 38), and the int1 bench on it took about 20 CPU-minutes
+at typical against 7 on the schematic. layout/extract.tcl extracts the same GDS with parallel
+fingers merged into one device with a multiplier (38 MOS), and signoff/lisdra.toml simulates
+that netlist.
+Merging alone was wrong at first: Magic lumps the diffusion area of a shared node on one device,
+and the multiplier then multiplied that lump too (262 um2 of drain on one of A2's PMOS, times 60).
+Sharing the junction areas among the devices of a node (ext2spice -d) mends it, and the merged
+netlist then holds 929 um2 of junction against 1118 um2 in Magic's flat one. The int1 bench at
+typical runs in 7 minutes on it and gives 61.5 dB, against 59.87 dB on the flat extraction
+(clean-clone CI of 550754b) and 64.9 dB on the schematic. The junction areas are the only
+difference between the two netlists that we know of; the 1.6 dB was not traced further.
+
+## Booster ripple
+
+The plan allows 2% of ripple on VBOOST; the booster block deck reads 5.7%, 15.1% and 6.5% at
+typical, slow and fast. A saved waveform at typical shows where it goes: the phase drivers' own
+load (P1B and P1EB, 50 fF) takes about 17 mV out of the 3 pF reservoir, and the output switch
+turns on together with the bottom plate, so VBOOST flows back into a top that is still rising.
+Two attempts, each in the block deck at the three corners:
+
+1. The output switches gated through a skewed inverter pair (a few ns later on, with the phase
+   off), and the reservoir raised from 3 to 9 pF: 1.63%, 5.73% and 3.42%, with the booster's own
+   wake-up at 7, 4 and 6 cycles instead of 3. At ss and 0 C the bottom-plate driver needs hundreds
+   of ns, so the switch still meets a top below VBOOST.
+2. The same with the bottom-plate drivers four times wider: 2.12% at typical and 8.3% at slow,
+   where the wider driver's own supply current pulled VDDD down and the bottom plate sagged to
+   0.12 V while the switch was on.
+
+Neither is kept, because the first costs four cycles of wake-up at typical for a budget it still
+misses at two corners. A switch that turns on only once its top is above VBOOST is the next
+step. The dip lasts about 40 ns at the start of a 3.9 us phase, so the switches' on-resistance
+is back at its settled value long before the integrators sample.
+
+## Switches at the slow corner
+
+With the tunnelling sinks in, the dc deck at slow still read 6.83% of full scale (mean 0.568),
+the same figure as before them, so INT1's gain was not its cause. At ss, 0.45 V and 0 C the
+boosted phases reach only 0.75 V, and a 1/0.13 um NMOS passing VREFP (0.425 V) onto Cs's bottom
+plate has 0.32 V of gate drive. A development deck of that switch charging 100 fF from 0.125 V
+left it at 0.390 V after 3.3 us, 35 mV short of the reference, so the DAC's high level was
+under-sampled. At 4 um it reaches 0.4232 V and at 8 um 0.4250 V. The input and reference
+switches of INT1 are now 4 um (two 2 um fingers), and the dc deck at slow reads 2.98% (mean
+0.530) on the schematic. The rest of the error is not yet explained.
 
 ## Fast-corner stop at a slow clock edge
 
@@ -263,7 +368,10 @@ non-overlap gap of 8 ns at fast.
   gmin as well as with the deck's 1e-14, and went away with rshunt = 1e12 (1 pS from every node to
   ground, 200 times less than the gate tunnelling that A2's compensation already cancels). The
   fast wakeup deck then ran to its end too. The sign-off options now carry rshunt = 1e12.
-- With rshunt in, the stability deck still stopped with "timestep too small" at 1.9 us, in one
-  of its held-phase transients, at both slow crossings of doc/crossings.md (ss and 0 C with VDDH
-  at 1.32 V, and with best-case passives), while it ran through at the slow corner itself. The
-  cause is not found and the case is listed in signoff/pending.
+- With rshunt in, the stability deck still stopped with "timestep too small" at 1.9 us at both
+  slow crossings of doc/crossings.md, and with the tunnelling sinks at the slow corner too. The
+  stop is in the trim search, in the step for code 2 (a fast-process code, which turns on the
+  well switches and sag fingers while VDD ramps), at 1.93 us of its 2 us supply ramp. Neither a
+  100 ns step limit, gmin = 1e-14, a longer or rounded ramp nor leaving out uic cured it; a 200 ns
+  ramp did. The stability deck now sets that ramp for its search (trim_ramp), and the other
+  decks keep 2 us. The cause inside ngspice is not found.
