@@ -1,9 +1,9 @@
 Lisdra stability: phase margin of every amplifier loop, differential and common mode, in each clock phase
 .param vin_fs=0 ten=1e-6 supply_t0={vdd} tramp=1e-9
 .include $ROOT/benches/fixture.inc
-* With the 2 us supply ramp of the trim search, the step at code 2 stopped on "timestep too
-* small" at 1.93 us at ss (node vdd); a 200 ns ramp runs through.
-.param trim_ramp = 200n
+* The trim search's steps stopped on "timestep too small" at ss with a 2 us supply ramp (at
+* code 2) and with a 200 ns one (at code 11, on the drawn INT1); a 1 us ramp runs through.
+.param trim_ramp = 1u
 
 * AMPLIFIER SLICE
 * Both integrators with their real loads (INT2 on INT1's outputs, the comparator on INT2's, the

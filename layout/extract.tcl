@@ -20,4 +20,28 @@ ext2spice subcircuit top on
 ext2spice cthresh 0
 ext2spice merge aggressive
 ext2spice -d -o int1.spice
+
+# MULTIPLIERS TO FINGERS
+# A device with M=n shares one mismatch draw among its n copies, which made the mismatch
+# samples of A2 sqrt(60) times too wide. Each merged device is written as n fingers of one
+# device instead, with its width and junctions summed, as the schematic has it.
+set channel [open int1.spice r]
+set lines [split [read $channel] \n]
+close $channel
+set channel [open int1.spice w]
+foreach line $lines {
+    if {[regexp {^(X\S+ .* sg13_lv_[np]mos )(.*) M=(\d+)$} $line -> head values count]} {
+        set scaled {}
+        foreach pair $values {
+            lassign [split $pair =] key value
+            if {$key in {w ad as pd ps} && [regexp {^([0-9.eE+-]+)([a-zA-Z]*)$} $value -> number unit]} {
+                set value [expr {$number * $count}]$unit
+            }
+            lappend scaled $key=$value
+        }
+        set line "$head[join $scaled] ng=$count"
+    }
+    puts $channel $line
+}
+close $channel
 quit -noprompt

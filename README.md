@@ -75,7 +75,7 @@ printing its figures (about 20 CPU-minutes):
 
     make convert
 
-The tests: the Tcl unit tests, the drawing of INT1, and `signoff run` on every configuration in
+The tests: the Tcl unit tests, the drawing and extraction of INT1, and `signoff run` on every configuration in
 signoff/ (lisdra and cds_integrator, side by side):
 
     make test
@@ -84,7 +84,7 @@ Other targets, outside CI:
 
 | target | does |
 |---|---|
-| `make layout` | draws INT1 with Magic into build/layout/ (about 1 s) |
+| `make layout` | draws INT1 with Magic into build/layout/ and extracts it with parallel fingers merged (a few seconds) |
 | `make layout-png` | redraws doc/int1_layout.png from that GDS with KLayout |
 | `make int1-slope` | the int1 bench at typical with a second trim code, for the slope of A_eff against A2's gain |
 | `make offsets` | comparator offset over 10 fixed-seed samples and INT2's loaded gain, at each corner |
@@ -104,10 +104,16 @@ layout/int1.tcl draws INT1 on the kit's own device generators in Magic. The capa
 units (7.25 um) in one common-centroid array with a ring of dummy units tied to VSS: CF, CT, CH
 and CCM of each half share eleven columns, the N half mirrors the P half about the array's axis,
 and every top plate (X1, X2, the floating plates) is on TopMetal1. Cs sits on the array's edge,
-right over a small mirrored row that holds A1, its neutralization and the two X1 switches, so
-X1 carries 12.8 fF of wiring a side. The amplifiers' inverters are interleaved in pairs. The
-common-mode sense and integrating units sit in a matched row beside the array. The block is
-626 x 172 um (107,400 um2).
+right over a small mirrored row that holds A1, its neutralization, the X1 switches and the two
+tunnelling sinks, so X1 carries 13.8 fF of wiring a side. The amplifiers' inverters are
+interleaved in pairs. The common-mode sense and integrating units sit in a matched row beside
+the array. The block is about 635 x 173 um.
+
+layout/extract.tcl extracts the same GDS with parallel fingers merged into one device and the
+junction areas shared among the devices of each node. signoff/lisdra.toml simulates that
+netlist in every whole-modulator bench, because Magic's flat extraction, which
+signoff/cds_integrator.toml signs off, gives every finger its own device and ran the int1 bench
+about three times slower.
 
 ![INT1 as drawn](doc/int1_layout.png)
 
@@ -153,7 +159,7 @@ The run has not been timed on a 2-core machine.
 | folder | holds |
 |---|---|
 | cells/ | one SPICE subcircuit a block, and the top lisdra.spice |
-| layout/ | the Magic script that draws INT1 |
+| layout/ | the Magic scripts that draw INT1 and extract it for the whole-modulator benches |
 | crossings/ | the configuration of the crossings run by `make crossings` |
 | benches/ | sign-off decks, the fixture and trim search they include, the Tcl command benches, and block decks in blocks/ |
 | scripts/ | Tcl measurements (trim search, triangular-weighted mean, wake-up count, waveform sampling), the clock wave generator and the layout picture |

@@ -58,6 +58,13 @@ below VINV, so A2 has no gain left; the wakeup deck shows the same common-mode e
 settle. Low VDD at the fast corner (0.45 V) leaves VDDA at 0.31 to 0.34 V with the code held,
 against 0.38 V at 0.55 V.
 
+The wakeup deck was run again at the two fast crossings with the tunnelling sinks in INT1, on a
+development copy holding the cells of commit 13333cd except INT1's input and reference switches,
+which were still 1 um there. At ff_hot_low_vddh_low it settles, with INT1's and INT2's common
+modes at -0.2 and -0.5 mV. At ff_hot_low_vddh_high VINV is only 77 mV of VDDA 0.324 V, and the
+common modes end at -14 and -18 mV, inside the 20 mV band but without the settled cycles the
+count needs, so the deck reports no wake-up there. The other crossings were not run again.
+
 No case became a row of a configuration of its own. Every INT1 and wakeup miss here is the miss
 of a sign-off corner that signoff/pending already lists, and the stability stop is a simulation
 that did not finish rather than a margin that was missed. They stand in signoff/pending as
