@@ -28,6 +28,25 @@ ext2spice -d -o int1.spice
 set channel [open int1.spice r]
 set lines [split [read $channel] \n]
 close $channel
+# Magic writes the parasitic capacitors in a different order from run to run, which moved the
+# solver's steps enough to stop a transient in one build and not in the next. They are sorted.
+set devices {}
+set capacitors {}
+foreach line $lines {
+    if {[regexp {^C\d+ (\S+) (\S+) (\S+)$} $line -> first second value]} {
+        lappend capacitors "[join [lsort [list $first $second]]] $value"
+    } else {
+        lappend devices $line
+    }
+}
+set index 0
+set sorted {}
+foreach body [lsort $capacitors] {
+    lappend sorted "C$index $body"
+    incr index
+}
+set end [lsearch -exact $devices .ends]
+set lines [concat [lrange $devices 0 [expr {$end - 1}]] $sorted [lrange $devices $end end]]
 set channel [open int1.spice w]
 foreach line $lines {
     if {[regexp {^(X\S+ .* sg13_lv_[np]mos )(.*) M=(\d+)$} $line -> head values count]} {

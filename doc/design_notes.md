@@ -263,7 +263,9 @@ that netlist.
 Merging alone was wrong at first: Magic lumps the diffusion area of a shared node on one device,
 and the multiplier then multiplied that lump too (262 um2 of drain on one of A2's PMOS, times 60).
 Sharing the junction areas among the devices of a node (ext2spice -d) mends it, and the merged
-netlist then holds 929 um2 of junction against 1118 um2 in Magic's flat one. The int1 bench at
+netlist then holds 929 um2 of junction against 1118 um2 in Magic's flat one. A multiplier also
+shares one mismatch draw among its copies, so layout/extract.tcl rewrites each merged device as
+one device of n fingers with its width and junctions summed, as the schematic writes it. The int1 bench at
 typical runs in 7 minutes on it and gives 61.5 dB, against 59.87 dB on the flat extraction
 (clean-clone CI of 550754b) and 64.9 dB on the schematic. The junction areas are the only
 difference between the two netlists that we know of; the 1.6 dB was not traced further.
