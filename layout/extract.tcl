@@ -21,15 +21,13 @@ ext2spice cthresh 0
 ext2spice merge aggressive
 ext2spice -d -o int1.spice
 
-# MULTIPLIERS TO FINGERS
-# A device with M=n shares one mismatch draw among its n copies, which made the mismatch
-# samples of A2 sqrt(60) times too wide. Each merged device is written as n fingers of one
-# device instead, with its width and junctions summed, as the schematic has it.
 set channel [open int1.spice r]
 set lines [split [read $channel] \n]
 close $channel
+
+# SORTED CAPACITORS
 # Magic writes the parasitic capacitors in a different order from run to run, which moved the
-# solver's steps enough to stop a transient in one build and not in the next. They are sorted.
+# solver's steps enough to stop a transient in one build and not in the next.
 set devices {}
 set capacitors {}
 foreach line $lines {
@@ -47,6 +45,11 @@ foreach body [lsort $capacitors] {
 }
 set end [lsearch -exact $devices .ends]
 set lines [concat [lrange $devices 0 [expr {$end - 1}]] $sorted [lrange $devices $end end]]
+
+# MULTIPLIERS TO FINGERS
+# A device with M=n shares one mismatch draw among its n copies, where one device of n fingers
+# gets the draw of its whole area. Each merged device is written as n fingers, with its width
+# and junctions summed, as the schematic has it.
 set channel [open int1.spice w]
 foreach line $lines {
     if {[regexp {^(X\S+ .* sg13_lv_[np]mos )(.*) M=(\d+)$} $line -> head values count]} {

@@ -22,12 +22,16 @@ away.
 
 ## Results
 
-Every figure below is from the clean-clone CI run named in the last paragraph of this section:
-`signoff run` on signoff/lisdra.toml (the whole macro and its blocks as schematics with estimated
-wire loads) and on signoff/cds_integrator.toml (the int1 bench on the extracted, drawn INT1, the
-other blocks as schematics). The real-number model and the decimator are not built yet.
-signoff/pending lists every row that is not met, with its best figure, and every part that is
-not built.
+Every figure below is from the clean-clone CI run of commit 109fa14 (2026-12-23), unless said:
+`signoff run` on signoff/lisdra.toml (the whole macro with INT1 as the merged extraction of its
+drawing, the other blocks as schematics with estimated wire loads) and on
+signoff/cds_integrator.toml (the int1 bench on Magic's flat extraction of the drawn INT1). That
+run exited non-zero: the stability deck stopped at typical in its trim search, because Magic
+wrote the extraction's parasitic capacitors in a different order on every build. The next
+commit sorts them, and the stability deck then ran at all three corners on a fresh clone
+(90.7, 90.8 and 90.6 degrees); the whole CI was not run again. The real-number model and the
+decimator are not built yet. signoff/pending lists every row that is not met, with its best
+figure, and every part that is not built.
 
 Corners: typical is tt, 0.5 V, 1.2 V, 27 C; slow is ss, 0.45 V, 1.08 V, 0 C; fast is ff, 0.55 V,
 1.32 V, 70 C. Every bench first runs the trim search at 0.5 V and 27 C and holds the code it
@@ -35,38 +39,33 @@ keeps (3, 10 and 1).
 
 | row | limit | view | typical | slow | fast | state |
 |---|---|---|---|---|---|---|
-| dc_accuracy, +1/2 of full scale | <= 2% of FS | schematic | 0.048% (mean 0.50048) | 6.83% (mean 0.568) | run stops at 200 us | open |
-| dc_negative, -3/4 of full scale | <= 2% of FS | schematic | 0.096% | | | met |
-| wakeup | <= 16 cycles | schematic | 3 | 2 | never settles (common modes -88 and -79 mV) | open |
-| startup | <= 16 cycles | schematic | 4 | 3 | never settles (common modes -87 and -78 mV) | open |
-| power | <= 1.0 uW | schematic | 0.729 uW | | | met |
-| powerdown | <= 20 nA | schematic | | | 3.57 nA | met |
-| int1_gain | >= 60 dB | schematic | 64.9 dB | 43.6 dB | 16.9 dB | open |
-| int1_gain (cds_integrator) | >= 60 dB | extracted INT1 | 59.87 dB | 41.9 dB | 21.4 dB | open |
-| int1_gain_mismatch, 10 samples | >= 60 dB | schematic | 60.3 to 76.3 dB | | | met |
-| stability | >= 45 degrees | schematic | 90.7 | 90.8 | 90.5 | met |
+| dc_accuracy, +1/2 of full scale | <= 2% of FS | drawn INT1 | 0.096% | 6.63% | 0.192% | open |
+| dc_negative, -3/4 of full scale | <= 2% of FS | drawn INT1 | 0.144% | | | met |
+| wakeup | <= 16 cycles | drawn INT1 | met (the row's log) | run stops at 5.56 us | not settled | open |
+| startup | <= 16 cycles | drawn INT1 | 3 | 3 | 20 | open |
+| power | <= 1.0 uW | drawn INT1 | 0.747 uW | | | met |
+| powerdown | <= 20 nA | drawn INT1 | | | 3.57 nA | met |
+| int1_gain | >= 60 dB | drawn INT1, merged extraction | 60.38 dB | 44.58 dB | 39.78 dB | open |
+| int1_gain | >= 60 dB | schematic (development runs) | 65.7 dB | 50.3 dB | 38.0 dB | |
+| int1_gain (cds_integrator) | >= 60 dB | flat extraction (CI of 13333cd) | 59.28 dB | 45.27 dB | 44.02 dB | open |
+| int1_gain_mismatch, 10 samples | >= 60 dB | drawn INT1 | 21.8 to 79.5 dB | | | open |
+| stability | >= 45 degrees | drawn INT1 | 90.7 (fresh clone of the next commit) | 90.8 | 90.6 | see above |
 | replica_current | <= 30% | schematic | 7.11% (code 3) | 2.73% (code 10) | 7.93% (code 1) | met |
 | replica_mismatch, 10 samples | <= 30% | schematic | 6.3 to 8.0% | | | met |
 | INT1 drawn: DRC, LVS, extraction | zero errors, match | layout | | | | met |
 | sndr, model_agreement | | model | not built | | | open |
 | decimator rows | | | not built | | | open |
 
-Beside the rows, the int1 bench prints at typical (extracted INT1): VDDA 0.324 V, A2's loaded
-gain 34.3 dB, tau of 0.26 us for A2 in phase 1 and 1.81 us for A1 in phase 2, a Y1 peak of
-21.6 mV, an output common mode 1.5 mV below VINV, 30.5 fF of devices on X1 (the extraction adds
-12.8 fF of wiring) and 0.33 fF of X1-Y1 residual. At fast it prints VDDA 0.387 V with the
-inverter wells on VDDH, but A2's gain is only 8.5 dB there because INT1's common-mode loop is
-railed (design notes). The dc bench at typical prints INT1 and INT2 peaks of 12.7 and 7.6 mV a
-side and common modes 5.3 and 3.6 mV below VINV. Outside CI (`make offsets`),
-comparator_offset_block gave an offset of 3 sigma 7.7, 8.4 and 7.4 mV over 10 fixed-seed samples
-at typical, slow and fast (run at commit 486a39b, when the latch nodes carried 1 fF), and
-int2_gain gave INT2's loaded gain at +-35 mV a side as 33.4, 35.6 and 25.9 dB (run on the cells
-of commit 97ff26a, before INT1's common-mode loop); neither was repeated on the present cells.
-doc/crossings.md gives each block's shortest bench at the crossings of the ranges.
+The schematic int1 figures come from `signoff sim ... --schematic` in development copies of the
+tree holding the cells of 13333cd. On the schematic the wakeup deck closed in 3, 2 and 8 cycles
+and startup at fast in 9; the drawn INT1's extra wiring on X2 (0.42 pF a side) slows A2 and
+costs about 5 dB at typical. The comparator offset (3 sigma 7.4 to 8.4 mV over 10 samples) and
+INT2's loaded gain at +-35 mV (33.4, 35.6 and 25.9 dB) are from `make offsets` on older cells
+(commits 486a39b and 97ff26a) and were not repeated. doc/crossings.md gives each block's
+shortest bench at the crossings of the ranges.
 
 "Run stops" means that ngspice ended the transient with "timestep too small" before the bench's
-last cycle, so the row has no figure there. The run is .ci/run on a clean clone of commit
-550754b (2026-12-22), which exited 0 in 36 minutes.
+last cycle, so the row has no figure there.
 
 ## Commands
 
@@ -137,18 +136,20 @@ reads the IMON current after it settles, and keeps the code nearest 160 nA (scri
 
 ## Run time
 
-From the same run on this machine's 8 cores, with both configurations running side by side
-(ngspice's analysis time, so CPU seconds, with up to 16 runs sharing the cores):
+On this machine's 8 cores, with both configurations running side by side (the per-bench figures
+are from the clean-clone CI run of 550754b, on the cells before the tunnelling sinks, and
+ngspice's analysis time, so CPU seconds, with up to 16 runs sharing the cores):
 
 | run | time |
 |---|---|
 | CPU per clock cycle of the whole-modulator deck (dc) | 8.7 s at typical, 9.6 s at slow |
 | dc, 150 cycles, one corner | 24 to 26 min |
-| int1, two runs of 22 cycles and the probes, schematic | about 7 min |
-| int1 on the extracted INT1 | about 20 min |
+| int1, two runs of 22 cycles and the probes, schematic or merged extraction | about 7 min |
+| int1 on Magic's flat extraction | about 20 min |
 | wakeup and startup, 32 cycles | about 5 min |
 | trim, stability, powerdown | under 1 min each |
-| whole CI run | 36 min |
+| whole CI run, commit 13333cd | 42 min |
+| whole CI run, commit 109fa14 | 52 min, with a 10-sample development run sharing the cores for its first 30 minutes |
 
 The run misses the 30-minute aim. The dc runs, which share the cores with everything else, set
 its length; the trim search that opens every deck costs about 3.6 minutes of each int1 run.

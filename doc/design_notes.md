@@ -377,3 +377,9 @@ non-overlap gap of 8 ns at fast.
   100 ns step limit, gmin = 1e-14, a longer or rounded ramp nor leaving out uic cured it; a 200 ns
   ramp did. The stability deck now sets that ramp for its search (trim_ramp), and the other
   decks keep 2 us. The cause inside ngspice is not found.
+- On the drawn INT1 the trim search's steps stopped in one clean-clone CI run and not in another
+  or in a development copy of the same commit (stability at slow in the CI of 13333cd, at typical
+  in the CI of 109fa14). Magic wrote the extraction's parasitic capacitors in a different order
+  on every build, and the solver's steps followed the order. layout/extract.tcl now sorts them,
+  and two builds give the same netlist byte for byte. On a fresh clone with the sorted netlist
+  the stability deck ran at all three corners; the whole CI was not run on it.
