@@ -26,9 +26,10 @@ Every figure below is from the clean-clone CI run of commit 109fa14 (2026-12-23)
 `signoff run` on signoff/lisdra.toml (the whole macro with INT1 as the merged extraction of its
 drawing, the other blocks as schematics with estimated wire loads) and on
 signoff/cds_integrator.toml (the int1 bench on Magic's flat extraction of the drawn INT1). That
-run exited non-zero: the stability deck stopped at typical in its trim search, because Magic
-wrote the extraction's parasitic capacitors in a different order on every build. The next
-commit sorts them, and the stability deck then ran at all three corners on a fresh clone
+run exited non-zero: the stability deck stopped at typical in its trim search. It ran through in
+a development clone of the same commit, whose extraction differed only in the order in which
+Magic wrote the parasitic capacitors, which changes from build to build. Commit 6277687 sorts
+them, and the stability deck then ran at all three corners on a fresh clone
 (90.7, 90.8 and 90.6 degrees); the whole CI was not run again. The real-number model and the
 decimator are not built yet. signoff/pending lists every row that is not met, with its best
 figure, and every part that is not built.
@@ -41,7 +42,7 @@ keeps (3, 10 and 1).
 |---|---|---|---|---|---|---|
 | dc_accuracy, +1/2 of full scale | <= 2% of FS | drawn INT1 | 0.096% | 6.63% | 0.192% | open |
 | dc_negative, -3/4 of full scale | <= 2% of FS | drawn INT1 | 0.144% | | | met |
-| wakeup | <= 16 cycles | drawn INT1 | met (the row's log) | run stops at 5.56 us | not settled | open |
+| wakeup | <= 16 cycles | drawn INT1 | 3 (fresh clone of 6277687) | run stops at 5.56 us | not settled | open |
 | startup | <= 16 cycles | drawn INT1 | 3 | 3 | 20 | open |
 | power | <= 1.0 uW | drawn INT1 | 0.747 uW | | | met |
 | powerdown | <= 20 nA | drawn INT1 | | | 3.57 nA | met |
@@ -49,7 +50,7 @@ keeps (3, 10 and 1).
 | int1_gain | >= 60 dB | schematic (development runs) | 65.7 dB | 50.3 dB | 38.0 dB | |
 | int1_gain (cds_integrator) | >= 60 dB | flat extraction (CI of 13333cd) | 59.28 dB | 45.27 dB | 44.02 dB | open |
 | int1_gain_mismatch, 10 samples | >= 60 dB | drawn INT1 | 21.8 to 79.5 dB | | | open |
-| stability | >= 45 degrees | drawn INT1 | 90.7 (fresh clone of the next commit) | 90.8 | 90.6 | see above |
+| stability | >= 45 degrees | drawn INT1 | 90.7 (fresh clone of 6277687) | 90.8 | 90.6 | see above |
 | replica_current | <= 30% | schematic | 7.11% (code 3) | 2.73% (code 10) | 7.93% (code 1) | met |
 | replica_mismatch, 10 samples | <= 30% | schematic | 6.3 to 8.0% | | | met |
 | INT1 drawn: DRC, LVS, extraction | zero errors, match | layout | | | | met |
