@@ -1,12 +1,10 @@
 * Decks set vin_fs (input, full-scale units), ten (EN rise), supply_t0 and tramp (supply ramp),
-* and instantiate their own xdut. The trim search alters vsup, ven and vclkgate, and its reset
-* puts them back.
+* and instantiate their own xdut.
 .param tclk = 7.8125u
 .param tedge = 5n
 .param vcm = {vdd/2}
 .param vin_diff = {vin_fs*0.4}
 .param i_rep = 160n
-.param trim_ramp = 2u
 
 * SUPPLIES
 vsup vdd_s 0 pwl(0 {supply_t0} {tramp} {vdd})
@@ -29,7 +27,7 @@ rinn vinn_s vinn 1k
 * CLOCK AND ENABLE
 * The clock is a piecewise-linear wave with every edge written out, because a periodic pulse
 * source rounds some edges into the period before and ngspice then stopped with "timestep too
-* small". vclkgate stops it for the trim search and vclkhold sets a held level.
+* small". vclkgate stops it and vclkhold sets a held level.
 .include clock_wave.inc
 vclkgate clk_gate 0 dc 1
 bclk clk_src 0 v = {vddh} * v(clk_wave) * v(clk_gate)
@@ -57,7 +55,6 @@ cdout dout 0 50f
 .csparam supply_t0_c = {supply_t0}
 .csparam tramp_c = {tramp}
 .csparam i_rep_c = {i_rep}
-.csparam trim_ramp_c = {trim_ramp}
 .csparam tclk_c = {tclk}
 .csparam tedge_c = {tedge}
 .csparam ten_c = {ten}

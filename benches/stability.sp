@@ -1,9 +1,6 @@
 Lisdra stability: phase margin of every amplifier loop, differential and common mode, in each clock phase
 .param vin_fs=0 ten=1e-6 supply_t0={vdd} tramp=1e-9
 .include $ROOT/benches/fixture.inc
-* The trim search's steps stopped on "timestep too small" at ss with a 2 us supply ramp (at
-* code 2) and with a 200 ns one (at code 11, on the drawn INT1); a 1 us ramp runs through.
-.param trim_ramp = 1u
 
 * AMPLIFIER SLICE
 * Both integrators with their real loads (INT2 on INT1's outputs, the comparator on INT2's, the
@@ -87,7 +84,7 @@ iout_int2_n 0 xdut.x2n dc 0 ac 0
 iin_a3_p 0 xdut.xint1.cmsum dc 0 ac 0
 iout_a3_p 0 xdut.xint1.control dc 0 ac 0
 
-.save v(xdut.vinv) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) i(vsup)
+.save v(xdut.vinv) v(xdut.vdda) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) i(vsup)
 .save v(xdut.xint1.x1p) v(xdut.xint1.x1n) v(xdut.xint1.y1p) v(xdut.xint1.y1n)
 .save v(xdut.xint1.x2p) v(xdut.xint1.x2n) v(xdut.xint2.xp) v(xdut.xint2.xn)
 .save v(xdut.xint1.cmsum) v(xdut.xint1.control)

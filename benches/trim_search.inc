@@ -1,13 +1,20 @@
 * Trim search at 0.5 V and 27 C with the clock stopped, as the tester runs it.
-* Every step is a short transient from rest, because the macro's latches and pump leave the
-* operating point without a solution. Loop state is kept in variables, because a new transient
-* hides the vectors of the last one.
-.save i(vimon) v(xdut.vdda) v(xdut.vddr)
+* IMON depends on the header and the replica alone, so the search runs on a second circuit of
+* those two (trim_circuit.cir) and leaves the deck's circuit alone until it sets the kept code.
+* Every step is a transient from rest, because the header has no operating point with the clock
+* stopped. IMON settles to 1e-4 within 4 us of the supply ramp's end at every corner, so a step
+* lasts 10 us. Loop state is kept in variables, because a new transient hides the vectors of
+* the last one.
 .control
+
+* SEARCH CIRCUIT
+* The deck's lines up to cells.spice hold the corner's models and options (header.spice in a
+* command bench's deck), so they are copied for the search circuit. The deck is the only .sp
+* file in its run folder. ngspice does not redirect a shell command's output, so sed writes the
+* file itself.
+shell sed -n "2,/cells.spice/w trim_models.spice" *.sp
+source benches/trim_circuit.cir
 option temp=27
-alter @vsup[pwl] = [ 0 0 $&trim_ramp_c 0.5 ]
-alter @ven[pulse] = [ $&vddh_c $&vddh_c 0 20n 20n 1 2 ]
-alter vclkgate dc = 0
 
 set best_code = 0
 set best_error = 1
@@ -21,8 +28,8 @@ while $code < 16
   alter vtrim1 dc = $&level1
   alter vtrim2 dc = $&level2
   alter vtrim3 dc = $&level3
-  tran 20n 30u 0 500n uic
-  meas tran search_imon avg i(vimon) from=25u to=30u
+  tran 20n 10u 0 500n uic
+  meas tran search_imon avg i(vimon) from=8u to=10u
   let miss = abs(abs(search_imon) - i_rep_c)
   if miss < $best_error
     set best_code = $code
@@ -34,6 +41,7 @@ while $code < 16
 end
 
 * KEEP THE NEAREST CODE
+* The search circuit's VDDA has no amplifier load and sits near VDD, so only VDDR is printed.
 let level0 = vddh_c * ($best_code - 2 * floor($best_code / 2))
 let level1 = vddh_c * (floor($best_code / 2) - 2 * floor($best_code / 4))
 let level2 = vddh_c * (floor($best_code / 4) - 2 * floor($best_code / 8))
@@ -42,22 +50,19 @@ alter vtrim0 dc = $&level0
 alter vtrim1 dc = $&level1
 alter vtrim2 dc = $&level2
 alter vtrim3 dc = $&level3
-tran 20n 30u 0 500n uic
-meas tran search_imon avg i(vimon) from=25u to=30u
-meas tran search_vdda avg v(xdut.vdda) from=25u to=30u
-meas tran search_vddr avg v(xdut.vddr) from=25u to=30u
+tran 20n 10u 0 500n uic
+meas tran search_imon avg i(vimon) from=8u to=10u
+meas tran search_vddr avg v(vddr) from=8u to=10u
 let trim_imon_na = abs(search_imon) * 1e9
 echo "trim_code = $best_code"
 echo "trim_imon_na = $&trim_imon_na"
-echo "trim_vdda = $&search_vdda"
 echo "trim_vddr = $&search_vddr"
 destroy all
 
-* BACK TO THE CORNER
-* reset puts back every source and the corner's temperature, and clears what the devices kept
-* from the search. Restoring the sources by alter alone left a slow-corner conversion that
-* stopped with every node NaN 1 us after the first clock edge.
-reset
+* BACK TO THE DECK
+* remcirc drops the search circuit, and the deck's circuit is current again at its corner's
+* temperature.
+remcirc
 let level0 = vddh_c * ($best_code - 2 * floor($best_code / 2))
 let level1 = vddh_c * (floor($best_code / 2) - 2 * floor($best_code / 4))
 let level2 = vddh_c * (floor($best_code / 4) - 2 * floor($best_code / 8))

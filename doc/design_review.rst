@@ -23,7 +23,7 @@ its bench or block is not built yet or because it was not run on the present cel
      - Inverters sized so that ss reaches its current within the code range. The header is a
        trimmed series conductance of 0.3/12 um units. Slow (settling) and fast (gain, swing) are
        the binding corners.
-     - Run: every deck prints trim_code, trim_vdda and trim_vddr after its own search; the trim
+     - Run: every deck prints trim_code, trim_imon_na and trim_vddr after its own search; the trim
        bench prints them at every process corner, and the int1 bench prints VDDA with the code
        held at every corner. The fast-process codes (0 to 2) take the inverter wells to VDDH and
        add sag fingers, which hold VDDA near 0.38 V at fast.

@@ -74,7 +74,7 @@ generator, booster and replica together (block deck header.sp, fast).
 - The operating point of the whole macro has no solution with the clock stopped (ngspice's gmin,
   source stepping and transient operating point all fail), and it fails for the header alone too.
   Fix: every bench starts its transients from rest with `uic`, and the trim search reads IMON at
-  the end of a 30 us transient for each code.
+  the end of a transient for each code (trim search circuit, below).
 - With the default truncation tolerance (trtol = 7) the transient stopped with "timestep too small"
   at node vdd at EN's edge and on the supply ramp of the trim search. The cause at EN's edge was
   the 4 pF MIM decoupling on VDDD inside the booster: shrinking it alone got through, and so did
@@ -383,3 +383,34 @@ non-overlap gap of 8 ns at fast.
   on every build, and the solver's steps followed the order. layout/extract.tcl now sorts them,
   and two builds give the same netlist byte for byte. On a fresh clone with the sorted netlist
   the stability deck ran at all three corners; the whole CI was not run on it.
+
+## Trim search circuit
+
+The trim search used to step the deck's whole circuit, which took about 1.7 of the 6.8
+CPU-minutes of the int1 deck at typical and about 45 of the 50 CPU-seconds of the powerdown deck
+at fast. IMON depends on the header and the replica alone, so the search now runs on
+a second circuit in the same ngspice run (benches/trim_circuit.cir). It holds the header, the
+replica, the fixture's supply network at 0.5 V and the deck's VDDH, EN, the four TRIM pins through
+1 kOhm, and IMON held at 0 V. The search costs about 3 CPU-seconds at every corner, nearly all of
+it in its 17 transients.
+
+- The search circuit needs the deck's models and options. signoff writes them at the top of a
+  plain deck, up to the line that includes cells.spice, and dc.tcl writes an include of
+  header.spice and of cells.spice there. The search copies those lines into trim_models.spice in
+  the run folder with sed, sources the circuit, and ends with `remcirc`, which makes the deck's
+  circuit current again at its own temperature.
+- The deck's circuit now sees no analysis before its own, so the search alters none of its
+  sources but TRIM and needs no `reset`. The stability deck's 1 us search ramp is gone. With the
+  2 us ramp the stability deck ran at all three corners on the drawn INT1, and at both slow
+  crossings on the schematic.
+- IMON settles to 1e-4 within 4 us of the end of the supply ramp for every code at every corner
+  (slowest at slow, code 0), so a step lasts 10 us and IMON is averaged over its last 2 us.
+- The kept codes are unchanged (3, 10 and 1). IMON at the kept code reads 0.10 to 0.16% higher
+  than in the whole circuit (148.8, 155.9 and 147.5 nA), because the unloaded VDDA draws nothing
+  through the fixture's 100 Ohm supply resistor. At slow, codes 10 and 11 missed the target by
+  4.37 and 4.40 nA in the whole circuit, and miss it by 4.12 and 4.68 nA now.
+- The search circuit's VDDA has no amplifier load and sits near 0.5 V, so the decks no longer
+  print trim_vdda. trim_vddr is within 0.03% of its value in the whole circuit.
+- ngspice seeds every circuit alike, and the header and replica come first in every deck, so a
+  mismatch sample draws the same values for them in both circuits. A stability deck at typical
+  with seed 3 kept code 3 at 147.9 nA, against 147.7 nA in the whole-circuit search.
