@@ -30,9 +30,9 @@ xreplica VDDR IMON VSS WELLR replica
 vmeter_bias VDDA VDDA_BIAS dc 0
 xbias VDDA_BIAS VSS VINV WELL bias
 xclock CLK P1 P2 P1E P2E STROBE VDDD VSS clock_gen
-xbooster P1 P2 P1E P2E P1B P2B P1EB P2EB VBOOST VDDD VSS booster
+xbooster P1 P2 P1E P2E P1B P2B P1EB P2EB P1BN P2BN VBOOST VDDD VDDH EN VSS booster
 vmeter_int1 VDDA VDDA_INT1 dc 0
-xint1 VINP VINN VFBP VFBN X1P X1N VINV VDDA_INT1 VSS P1B P2B P1EB P2EB WELL int1
+xint1 VINP VINN VFBP VFBN X1P X1N VINV VDDA_INT1 VSS P1B P2B P1EB P2EB P1BN P2BN VREFP WELL int1
 xheader_int2 VDD VDDH VSS EN TRIM0 TRIM1 TRIM2 TRIM3 VDDA_SPARE VDDA_INT2 VDDD_SPARE WELL_SPARE WELLR_SPARE header
 ebuffer_vinv VINV_INT2 VSS VINV VSS 1
 xint2 X1P X1N VFBP VFBN X2P X2N VINV_INT2 VDDA_INT2 VSS P1B P2B P1EB P2EB WELL int2
@@ -53,6 +53,8 @@ cw_p1b P1B VSS 10f
 cw_p2b P2B VSS 10f
 cw_p1eb P1EB VSS 10f
 cw_p2eb P2EB VSS 10f
+cw_p1bn P1BN VSS 10f
+cw_p2bn P2BN VSS 10f
 .ends int1_slice
 
 xdut vdd vddh 0 vinp vinn vrefp vrefn clk en trim0 trim1 trim2 trim3 q qn dout imon int1_slice

@@ -6,11 +6,11 @@ Lisdra int2 gain: loaded gain of INT2's amplifier over its output swing, held in
 * Both integrators with their real loads and the trimmed header, with the phases and the DAC's Q
 * from the bench, as in the stability bench.
 .subckt int2_slice VDD VDDH VSS VINP VINN VREFP VREFN EN TRIM0 TRIM1 TRIM2 TRIM3 Q QN IMON
-+ P1B P2B P1EB P2EB STROBE DOUT
++ P1B P2B P1EB P2EB P1BN P2BN STROBE DOUT
 xheader VDD VDDH VSS EN TRIM0 TRIM1 TRIM2 TRIM3 VDDA VDDR VDDD WELL WELLR header
 xreplica VDDR IMON VSS WELLR replica
 xbias VDDA VSS VINV WELL bias
-xint1 VINP VINN VFBP VFBN X1P X1N VINV VDDA VSS P1B P2B P1EB P2EB WELL int1
+xint1 VINP VINN VFBP VFBN X1P X1N VINV VDDA VSS P1B P2B P1EB P2EB P1BN P2BN VREFP WELL int1
 xint2 X1P X1N VFBP VFBN X2P X2N VINV VDDA VSS P1B P2B P1EB P2EB WELL int2
 xdac Q QN VFBP VFBN VREFP VREFN VDDD VSS dac
 xcomparator X2P X2N STROBE DECISION DECISIONN VDDD VSS comparator
@@ -27,10 +27,12 @@ cw_p1b P1B VSS 10f
 cw_p2b P2B VSS 10f
 cw_p1eb P1EB VSS 10f
 cw_p2eb P2EB VSS 10f
+cw_p1bn P1BN VSS 10f
+cw_p2bn P2BN VSS 10f
 .ends int2_slice
 
 xdut vdd vddh 0 vinp vinn vrefp vrefn en trim0 trim1 trim2 trim3 q qn imon
-+ p1b p2b p1eb p2eb strobe dout int2_slice
++ p1b p2b p1eb p2eb p1bn p2bn strobe dout int2_slice
 
 * HELD PHASE
 * Phase 2, in which INT2 integrates with C_S2A and the CMFB sense capacitors on it and settles
@@ -41,6 +43,10 @@ rp1b phase1_s p1b 1k
 rp1eb phase1_s p1eb 1k
 rp2b phase2_s p2b 1k
 rp2eb phase2_s p2eb 1k
+bphase1n phase1n_s 0 v = {vddh} * (1 - v(phase1_s) / (2 * vdd))
+bphase2n phase2n_s 0 v = {vddh} * (1 - v(phase2_s) / (2 * vdd))
+rp1bn phase1n_s p1bn 1k
+rp2bn phase2n_s p2bn 1k
 vstrobe strobe_s 0 dc 0
 rstrobe strobe_s strobe 1k
 vq q 0 dc {vdd}

@@ -1,5 +1,5 @@
 * Clock doubler for VBOOST and boosted phase drivers
-.subckt booster P1 P2 P1E P2E P1B P2B P1EB P2EB VBOOST VDDD VSS
+.subckt booster P1 P2 P1E P2E P1B P2B P1EB P2EB P1BN P2BN VBOOST VDDD VDDH EN VSS
 
 * PUMP DRIVERS
 * The main bottom plates follow P1 and P2, so both tops sit at VDDD during the non-overlap gap
@@ -112,5 +112,42 @@ xpbp2e P2ED P2EH VBOOST VBOOST sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.
 xnbp2e P2ED P2EH VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xpdp2e P2EB P2ED VBOOST VBOOST sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xndp2e P2EB P2ED VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+
+* COMPLEMENTS OF P1B AND P2B
+* P1BN and P2BN gate INT1's PMOS input and reference switches, so they swing on VDDH and are held
+* high while EN is low. A complement on VBOOST falls to ground in power-down and turned those
+* PMOS on, which passed 6 uA from VREFP into VINP at the fast corner. Each is a cross-coupled
+* shifter pulled down by the boosted phase and its complement, and a buffer, so its edges follow
+* P1B and P2B by a few ns and the PMOS opens after the early top-plate switch.
+xpullc1 SHIFTC1 P1B FOOT1 VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xpulld1 SHIFTD1 P1D FOOT1 VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xfoot1 FOOT1 EN VSS VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ the stack takes the two shifters from 6.7 to 2.2 nA on VDDH in power-down at fast
+xloadc1 SHIFTC1 SHIFTD1 VDDH VDDH sg13_lv_pmos w=0.15u l=2u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ weak so a 0.7 V gate wins at VDDH 1.32 V
+xloadd1 SHIFTD1 SHIFTC1 VDDH VDDH sg13_lv_pmos w=0.15u l=2u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xholdc1 SHIFTC1 EN VDDH VDDH sg13_lv_pmos w=0.15u l=0.5u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xholdd1 SHIFTD1 EN VDDH VDDH sg13_lv_pmos w=0.15u l=0.5u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xbufp1 BUFC1 SHIFTC1 VDDH VDDH sg13_lv_pmos w=0.5u l=2u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ long channel, off and leaking in power-down
+xbufn1 BUFC1 SHIFTC1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xoutp1 P1BN BUFC1 VDDH VDDH sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ 4 um of PMOS gate and its wiring
+xoutn1 P1BN BUFC1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xpullc2 SHIFTC2 P2B FOOT2 VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xpulld2 SHIFTD2 P2D FOOT2 VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xfoot2 FOOT2 EN VSS VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xloadc2 SHIFTC2 SHIFTD2 VDDH VDDH sg13_lv_pmos w=0.15u l=2u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xloadd2 SHIFTD2 SHIFTC2 VDDH VDDH sg13_lv_pmos w=0.15u l=2u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xholdc2 SHIFTC2 EN VDDH VDDH sg13_lv_pmos w=0.15u l=0.5u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xholdd2 SHIFTD2 EN VDDH VDDH sg13_lv_pmos w=0.15u l=0.5u ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xbufp2 BUFC2 SHIFTC2 VDDH VDDH sg13_lv_pmos w=0.5u l=2u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xbufn2 BUFC2 SHIFTC2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xoutp2 P2BN BUFC2 VDDH VDDH sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xoutn2 P2BN BUFC2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+
+* Wire estimates on the shifters' latch nodes. They differ by 5%, as in the comparator's latch,
+* because a regenerating latch of bare device capacitance stopped the slow dc deck at 787 us
+* with every node NaN.
+cw_shiftc1 SHIFTC1 VSS 5f
+cw_shiftd1 SHIFTD1 VSS 5.25f
+cw_shiftc2 SHIFTC2 VSS 5f
+cw_shiftd2 SHIFTD2 VSS 5.25f
 
 .ends booster

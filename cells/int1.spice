@@ -1,5 +1,5 @@
 * Two-stage CDS integrator with hold capacitor
-.subckt int1 VINP VINN VFBP VFBN OUTP OUTN VINV VDDA VSS P1B P2B P1EB P2EB WELL
+.subckt int1 VINP VINN VFBP VFBN OUTP OUTN VINV VDDA VSS P1B P2B P1EB P2EB P1BN P2BN VREFP WELL
 
 * P SIDE CAPACITORS
 * Top plates face the virtual grounds X1 and X2.
@@ -11,6 +11,8 @@ xcfp X2P OUTP cap_cmim w=29u l=58u $ 2.52 pF, 32 units
 * P SIDE SWITCHES
 xinp SAMPLEP P2B VINP VSS sg13_lv_nmos w=4u l=0.13u ng=2 ad=1.36p as=0.68p pd=5.36u ps=0.68u $ at ss and 0 C a 1 um switch left VREFP 35 mV short after 3.3 us
 xfbp SAMPLEP P1B VFBP VSS sg13_lv_nmos w=4u l=0.13u ng=2 ad=1.36p as=0.68p pd=5.36u ps=0.68u
+xinpp SAMPLEP P2BN VINP VREFP sg13_lv_pmos w=2u l=0.3u ng=2 ad=0.68p as=0.34p pd=3.36u ps=0.68u $ the NMOS alone left Cs 30 mV under VREFP at ss and 0 C with VBOOST at 0.72 V
+xfbpp SAMPLEP P1BN VFBP VREFP sg13_lv_pmos w=2u l=0.3u ng=2 ad=0.68p as=0.34p pd=3.36u ps=0.68u $ L = 0.3 um carries twice the current of 0.13 um at ss
 xtx1p TRANSTOPP P2EB X1P VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u $ small, its junction loads X1
 xty1p TRANSBOTP P2B Y1P VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xtx2p TRANSTOPP P1EB X2P VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
@@ -27,6 +29,8 @@ xcfn X2N OUTN cap_cmim w=29u l=58u
 * N SIDE SWITCHES
 xinn SAMPLEN P2B VINN VSS sg13_lv_nmos w=4u l=0.13u ng=2 ad=1.36p as=0.68p pd=5.36u ps=0.68u
 xfbn SAMPLEN P1B VFBN VSS sg13_lv_nmos w=4u l=0.13u ng=2 ad=1.36p as=0.68p pd=5.36u ps=0.68u
+xinnp SAMPLEN P2BN VINN VREFP sg13_lv_pmos w=2u l=0.3u ng=2 ad=0.68p as=0.34p pd=3.36u ps=0.68u
+xfbnp SAMPLEN P1BN VFBN VREFP sg13_lv_pmos w=2u l=0.3u ng=2 ad=0.68p as=0.34p pd=3.36u ps=0.68u
 xtx1n TRANSTOPN P2EB X1N VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xty1n TRANSBOTN P2B Y1N VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xtx2n TRANSTOPN P1EB X2N VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u

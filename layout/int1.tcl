@@ -40,6 +40,13 @@ set switches {
     {n 2   0.13 2 SAMPLEN P2B  VINN}
 }
 # The gate ring's metal1 runs beside every strip, so it is left off wherever X1 is a terminal.
+# PMOS halves of the input and reference switches, in a well of their own on VREFP
+set ref_pmos {
+    {p 1   0.3  2 SAMPLEP P2BN VINP}
+    {p 1   0.3  2 SAMPLEP P1BN VFBP}
+    {p 1   0.3  2 SAMPLEN P1BN VFBN}
+    {p 1   0.3  2 SAMPLEN P2BN VINN}
+}
 set a1_n_a {n 0.5 2 2 VSS X1P Y1P top}
 set a1_n_b {n 0.5 2 2 VSS X1N Y1N {top m}}
 set a1_p_a {p 10 0.3 2 VDDA X1P Y1P top}
@@ -78,6 +85,7 @@ foreach step {1 2} {lappend qx_pmos $qx_a $qx_b $qx_b $qx_a}
 set cluster_middle [concat [list $a1_n_a] $x1_switches [list $a1_n_b]]
 set sections [list \
     main n VSS left $switches \
+    main p VREFP left $ref_pmos \
     upper p VDDA left [list $q_a] \
     upper p WELL left [list $a1_p_a] \
     upper n VSS both $cluster_middle \
@@ -86,7 +94,7 @@ set sections [list \
     main n VSS left $a2_nmos \
     main p WELL left $a2_pmos \
     main p VDDA left $qx_pmos]
-set middle_section 3
+set middle_section 4
 
 # CAPACITORS
 # Unit of 80 fF. Each half is eleven columns of eight units, common centroid about its own
@@ -110,7 +118,7 @@ array set plates {
 set sense_columns {DUMMY SENSEP CINT SENSEN DUMMY}
 
 # PORTS AND ROUTING CHANNEL
-set ports {VINP VINN VFBP VFBN OUTP OUTN VINV VDDA VSS P1B P2B P1EB P2EB WELL}
+set ports {VINP VINN VFBP VFBN OUTP OUTN VINV VDDA VSS P1B P2B P1EB P2EB P1BN P2BN VREFP WELL}
 set inner {X1P X1N Y1P Y1N X2P X2N SAMPLEP SAMPLEN TRANSTOPP TRANSTOPN TRANSBOTP TRANSBOTN
     HOLDTOPP HOLDTOPN SENSETOPP SENSETOPN SENSEBOTP SENSEBOTN CMSUM CONTROL SINKGATE}
 
@@ -121,7 +129,7 @@ set inner {X1P X1N Y1P Y1N X2P X2N SAMPLEP SAMPLEN TRANSTOPP TRANSTOPN TRANSBOTP
 # the clocks. SINKGATE rises from the amplifier row as well, so it lies above VSS, between the
 # two supplies.
 set tracks {VINP VINN VFBP VFBN SAMPLEP SAMPLEN TRANSBOTP TRANSBOTN SENSETOPP SENSETOPN
-    SENSEBOTP SENSEBOTN CMSUM CONTROL P1B P2B VINV {} OUTP {} X2P X2N {} OUTN
+    SENSEBOTP SENSEBOTN CMSUM CONTROL P1B P2B P1BN P2BN VREFP VINV {} OUTP {} X2P X2N {} OUTN
     VSS P1EB P2EB VDDA SINKGATE WELL TRANSTOPP HOLDTOPP Y1P Y1N HOLDTOPN TRANSTOPN}
 set track_pitch 1.2
 set channel_y 9.0
@@ -383,7 +391,7 @@ set array_y [expr {$x1_bus_y + 7.0}]
 set halfway [expr {[llength $half_columns] + 1}]
 set half_width [expr {$axis_gap / 2.0 + $halfway * $pitch_x - $gap}]
 
-# The amplifier row starts over the second main section, and far enough right for the array's
+# The amplifier row starts over A2's NMOS, after both switch sections, and far enough right for the array's
 # axis to sit over its middle section.
 set offset 1.0
 set main_start 2.0
@@ -395,7 +403,7 @@ foreach {row kind net side entries} $sections {
     if {$number == $middle_section} {
         set offset [expr {$offset + ([section_width $entries] - 4.0) / 2.0}]
     }
-    if {$number == 0} {set main_start [expr {$main_start + [section_width $entries]}]}
+    if {$number <= 1} {set main_start [expr {$main_start + [section_width $entries]}]}
     incr number
 }
 set cursor(main) 2.0

@@ -20,7 +20,7 @@ xheader vdd vddh 0 en 0 0 0 0 vdda vddr vddd well wellr header
 xclock clk p1 p2 p1e p2e strobe vddd 0 clock_gen
 
 * DEVICE UNDER TEST
-xdut p1 p2 p1e p2e p1b p2b p1eb p2eb vboost vddd 0 booster
+xdut p1 p2 p1e p2e p1b p2b p1eb p2eb p1bn p2bn vboost vddd vddh en 0 booster
 
 * SWITCH GATE LOAD
 * The busiest phase (P1EB) carries 7 um of 0.13 um switch gates in INT1, INT2 and the CMFB,

@@ -25,7 +25,7 @@ xdut clk p1 p2 p1e p2e strobe vddd 0 clock_gen
 * NEXT STAGES
 * The booster with its switch gate load (7 um of gates and wiring a phase), and the
 * comparator's strobe inverter.
-xbooster p1 p2 p1e p2e p1b p2b p1eb p2eb vboost vddd 0 booster
+xbooster p1 p2 p1e p2e p1b p2b p1eb p2eb p1bn p2bn vboost vddd vddh en 0 booster
 cp1b p1b 0 25f
 cp2b p2b 0 25f
 cp1eb p1eb 0 25f

@@ -28,7 +28,7 @@ vimon imon 0 dc 0
 xdut vdd vddh 0 en trim0 trim1 trim2 trim3 vdda vddr vddd well wellr header
 xreplica vddr imon 0 wellr replica
 xclock clk p1 p2 p1e p2e strobe vddd 0 clock_gen
-xbooster p1 p2 p1e p2e p1b p2b p1eb p2eb vboost vddd 0 booster
+xbooster p1 p2 p1e p2e p1b p2b p1eb p2eb p1bn p2bn vboost vddd vddh en 0 booster
 cp1b p1b 0 0.2p
 cp2b p2b 0 0.2p
 cp1eb p1eb 0 0.2p

@@ -300,7 +300,38 @@ plate has 0.32 V of gate drive. A development deck of that switch charging 100 f
 left it at 0.390 V after 3.3 us, 35 mV short of the reference, so the DAC's high level was
 under-sampled. At 4 um it reaches 0.4232 V and at 8 um 0.4250 V. The input and reference
 switches of INT1 are now 4 um (two 2 um fingers), and the dc deck at slow reads 2.98% (mean
-0.530) on the schematic. The rest of the error is not yet explained.
+0.530) on the schematic.
+
+On the merged extraction of the drawn INT1 the same deck read 6.63% (mean 0.566), and a
+development copy of it at slow, which saved the plates, showed why. The DAC itself reaches VREFP
+(0.4250 V on VFBP), but Cs's bottom plate ended phase 1 at 0.3955 V, 30 mV short, because VBOOST
+sits at 0.72 V there and P1B needs about 1.5 us of the phase to climb from 0.64 V to it through
+its driver. The NMOS then has under 0.3 V of gate drive with its source near 0.4 V, deep in weak
+inversion, and the last tens of millivolts take far longer than the phase.
+
+Fix: each input and reference switch gets a PMOS beside its NMOS (two 1/0.3 um fingers), gated
+by the complement of its boosted phase (P1BN, P2BN). The PMOS sits in a well of its own on VREFP,
+the top of the range, so it is never forward biased. L = 0.3 um because at ss and 0 C the PMOS
+carries about twice the current of a 0.13 um one. Three steps, each at slow on the extraction:
+
+1. Complements made by one inverter on VBOOST: the reference residue on Cs fell from 30 mV to
+   0.02 mV, the input residue is 0.08 to 0.17 mV at VINP = 0.325 V, and the dc deck read 1.59%
+   (mean 0.5159). In power-down, though, VBOOST falls to zero and so did the PMOS gates: the
+   powerdown deck at fast, which now prints the host's input and reference currents, read 3.1 uA
+   into VINP and 6.2 uA out of VREFP, against 0.08 and 1.08 nA before.
+2. Complements on VDDH, each from a cross-coupled shifter pulled down by P1B (or P2B) and the
+   booster's own complement, with a buffer, held high while EN is low. Power-down then reads
+   5 pA on VINP and 0.92 nA on VREFP, and 5.7 nA on both rails (3.6 nA before; the two shifters'
+   pull-downs are stacked on an EN foot, without which they added 6.7 nA). The edges follow P1B
+   and P2B by about 5 ns, so the PMOS opens after the early top-plate switch. But the slow dc
+   deck stopped with "timestep too small" at 787 us, every node NaN, and with the old trim search
+   at 685 us.
+3. Wire estimates of 5 and 5.25 fF on the shifters' latch nodes, as on the comparator's latch:
+   the slow dc deck runs through and reads 1.88% (mean 0.5188) against the 2% limit.
+
+We read the rest of the error as A2's settling at slow, where A2 has about 4 time constants in
+its phase (attempts on the int1_gain row), because the switches now settle and the same deck
+reads about 0.1% at typical. That reading was not tested.
 
 ## Fast-corner stop at a slow clock edge
 
