@@ -51,7 +51,7 @@ signoff: layout
 test: unit signoff
 
 # the whole modulator converting at typical, with its figures
-convert:
+convert: layout
 	$(SIGNOFF) sim $(CONFIG) dc --corner typical
 
 # A_eff at a second trim code, for its slope against the amplifier gain (typical, schematic)
