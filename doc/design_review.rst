@@ -136,6 +136,30 @@ its bench or block is not built yet or because it was not run on the present cel
      - VINV from a scaled copy of A1's inverter; the int1 run toggles the feedback every cycle.
      - Run: int1 prints y1_peak_mv.
 
+Review of the drawn INT1
+------------------------
+
+The later review of the drawn INT1 and the corners raised R20 to R34. The one built so far:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 30 22
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - test or run
+   * - R22
+     - high
+     - At ss, 0.45 V and 0 C the boosted phases reach about 0.72 V, and the NMOS passing VREFP
+       left Cs 30 mV short, so dc read 6.63% at slow on the extraction.
+     - Input and reference switches complementary: a PMOS in a well on VREFP, gated from VDDH
+       complements of P1B and P2B that are held high in power-down.
+     - Run: dc at slow on the extraction, 1.88% (development run, design notes). A block deck
+       printing the residue at each corner is not yet written; a development deck at slow read
+       0.02 mV on the reference path and up to 0.17 mV on the input path.
+
 Second review
 -------------
 

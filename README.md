@@ -22,17 +22,17 @@ away.
 
 ## Results
 
-Every figure below is from the clean-clone CI run of commit 109fa14 (2026-12-23), unless said:
-`signoff run` on signoff/lisdra.toml (the whole macro with INT1 as the merged extraction of its
-drawing, the other blocks as schematics with estimated wire loads) and on
-signoff/cds_integrator.toml (the int1 bench on Magic's flat extraction of the drawn INT1). That
-run exited non-zero: the stability deck stopped at typical in its trim search. It ran through in
-a development clone of the same commit, whose extraction differed only in the order in which
-Magic wrote the parasitic capacitors, which changes from build to build. Commit 6277687 sorts
-them, and the stability deck then ran at all three corners on a fresh clone
-(90.7, 90.8 and 90.6 degrees); the whole CI was not run again. The real-number model and the
-decimator are not built yet. signoff/pending lists every row that is not met, with its best
-figure, and every part that is not built.
+Figures marked "109fa14" come from the clean-clone CI run of that commit: `signoff run` on
+signoff/lisdra.toml (the whole macro with INT1 as the merged extraction of its drawing, the other
+blocks as schematics with estimated wire loads) and on signoff/cds_integrator.toml. Figures
+marked "dev" come from `signoff sim` runs of single benches in development clones holding the
+cells, layout and decks of commit d1ea7ec (complementary input and reference switches, trim
+search on its own circuit), made before that commit. Some were taken on the way there: stability at slow before the
+switches changed, power, powerdown and stability at typical and fast before the latch-node
+estimates of the booster's new shifters, and wakeup at fast on the tree of 325c4a4. The whole CI was not run on the present
+commit before these tables were written. The real-number model and the decimator are not built
+yet. signoff/pending lists every row that is not met, with its best figure, and every part that
+is not built.
 
 Corners: typical is tt, 0.5 V, 1.2 V, 27 C; slow is ss, 0.45 V, 1.08 V, 0 C; fast is ff, 0.55 V,
 1.32 V, 70 C. Every bench first runs the trim search at 0.5 V and 27 C and holds the code it
@@ -40,27 +40,24 @@ keeps (3, 10 and 1).
 
 | row | limit | view | typical | slow | fast | state |
 |---|---|---|---|---|---|---|
-| dc_accuracy, +1/2 of full scale | <= 2% of FS | drawn INT1 | 0.096% | 6.63% | 0.192% | open |
-| dc_negative, -3/4 of full scale | <= 2% of FS | drawn INT1 | 0.144% | | | met |
-| wakeup | <= 16 cycles | drawn INT1 | 3 (fresh clone of 6277687) | run stops at 5.56 us | not settled | open |
-| startup | <= 16 cycles | drawn INT1 | 3 | 3 | 20 | open |
-| power | <= 1.0 uW | drawn INT1 | 0.747 uW | | | met |
-| powerdown | <= 20 nA | drawn INT1 | | | 3.57 nA | met |
-| int1_gain | >= 60 dB | drawn INT1, merged extraction | 60.38 dB | 44.58 dB | 39.78 dB | open |
-| int1_gain | >= 60 dB | schematic (development runs) | 65.7 dB | 50.3 dB | 38.0 dB | |
-| int1_gain (cds_integrator) | >= 60 dB | flat extraction (CI of 13333cd) | 59.28 dB | 45.27 dB | 44.02 dB | open |
-| int1_gain_mismatch, 10 samples | >= 60 dB | drawn INT1 | 21.8 to 79.5 dB | | | open |
-| stability | >= 45 degrees | drawn INT1 | 90.7 (fresh clone of 6277687) | 90.8 | 90.6 | see above |
+| dc_accuracy, +1/2 of full scale | <= 2% of FS | drawn INT1 | 0.096% (109fa14) | 1.88% (dev) | 0.192% (109fa14) | met |
+| dc_negative, -3/4 of full scale | <= 2% of FS | drawn INT1 | 0.144% (109fa14) | | | met |
+| wakeup | <= 16 cycles | drawn INT1 | 3 (fresh clone of 6277687) | run stops at 5.56 us (109fa14) | not settled (dev) | open |
+| startup | <= 16 cycles | drawn INT1 | 3 (109fa14) | 3 (109fa14) | 20 (109fa14) | open |
+| power | <= 1.0 uW | drawn INT1 | 0.778 uW (dev) | | | met |
+| powerdown | <= 20 nA | drawn INT1 | | | 5.75 nA (dev) | met |
+| int1_gain | >= 60 dB | drawn INT1, merged extraction | 60.21 dB (dev) | 44.58 dB (109fa14) | 39.78 dB (109fa14) | open |
+| int1_gain_mismatch, 10 samples | >= 60 dB | drawn INT1 | 21.8 to 79.5 dB (109fa14) | | | open |
+| stability | >= 45 degrees | drawn INT1 | 90.68 (dev) | 90.82 (dev) | 90.56 (dev) | met |
 | replica_current | <= 30% | schematic | 7.11% (code 3) | 2.73% (code 10) | 7.93% (code 1) | met |
 | replica_mismatch, 10 samples | <= 30% | schematic | 6.3 to 8.0% | | | met |
 | INT1 drawn: DRC, LVS, extraction | zero errors, match | layout | | | | met |
 | sndr, model_agreement | | model | not built | | | open |
 | decimator rows | | | not built | | | open |
 
-The schematic int1 figures come from `signoff sim ... --schematic` in development copies of the
-tree holding the cells of 13333cd. On the schematic the wakeup deck closed in 3, 2 and 8 cycles
-and startup at fast in 9; the drawn INT1's extra wiring on X2 (0.42 pF a side) slows A2 and
-costs about 5 dB at typical. The comparator offset (3 sigma 7.4 to 8.4 mV over 10 samples) and
+On the schematic of the cells of 13333cd (development runs) int1 read 65.7, 50.3 and 38.0 dB,
+the wakeup deck closed in 3, 2 and 8 cycles and startup at fast in 9; the drawn INT1's extra
+wiring on X2 (0.42 pF a side) slows A2 and costs about 5 dB at typical. The comparator offset (3 sigma 7.4 to 8.4 mV over 10 samples) and
 INT2's loaded gain at +-35 mV (33.4, 35.6 and 25.9 dB) are from `make offsets` on older cells
 (commits 486a39b and 97ff26a) and were not repeated. doc/crossings.md gives each block's
 shortest bench at the crossings of the ranges.
@@ -105,15 +102,16 @@ units (7.25 um) in one common-centroid array with a ring of dummy units tied to 
 and CCM of each half share eleven columns, the N half mirrors the P half about the array's axis,
 and every top plate (X1, X2, the floating plates) is on TopMetal1. Cs sits on the array's edge,
 right over a small mirrored row that holds A1, its neutralization, the X1 switches and the two
-tunnelling sinks, so X1 carries 13.8 fF of wiring a side. The amplifiers' inverters are
-interleaved in pairs. The common-mode sense and integrating units sit in a matched row beside
-the array. The block is about 635 x 173 um.
+tunnelling sinks, so X1 carries 13.8 fF of wiring a side. The PMOS halves of the input and
+reference switches sit in a well of their own on VREFP beside their NMOS. The amplifiers'
+inverters are interleaved in pairs. The common-mode sense and integrating units sit in a matched row beside
+the array. The block is about 660 x 176 um (116,350 um2 by the LVS check's area figure).
 
 layout/extract.tcl extracts the same GDS with parallel fingers merged into one device and the
 junction areas shared among the devices of each node. signoff/lisdra.toml simulates that
-netlist in every whole-modulator bench, because Magic's flat extraction, which
-signoff/cds_integrator.toml signs off, gives every finger its own device and ran the int1 bench
-about three times slower.
+netlist in every whole-modulator bench, and signoff/cds_integrator.toml signs it off, because
+Magic's flat extraction gives every finger its own device and ran the int1 bench about three
+times slower.
 
 ![INT1 as drawn](doc/int1_layout.png)
 
@@ -137,24 +135,24 @@ reads the IMON current after it settles, and keeps the code nearest 160 nA (scri
 
 ## Run time
 
-On this machine's 8 cores, with both configurations running side by side (the per-bench figures
-are from the clean-clone CI run of 550754b, on the cells before the tunnelling sinks, and
-ngspice's analysis time, so CPU seconds, with up to 16 runs sharing the cores):
+On this machine's 8 cores, with both configurations running side by side. The per-bench
+figures are CPU time from the development runs named above, one bench at a time:
 
-| run | time |
+| run | CPU time |
 |---|---|
-| CPU per clock cycle of the whole-modulator deck (dc) | 8.7 s at typical, 9.6 s at slow |
-| dc, 150 cycles, one corner | 24 to 26 min |
-| int1, two runs of 22 cycles and the probes, schematic or merged extraction | about 7 min |
-| int1 on Magic's flat extraction | about 20 min |
+| dc, 150 cycles, one corner | 19 to 22 min (7 s a cycle at slow) |
+| int1, two runs of 22 cycles and the probes, merged extraction | about 5 to 9 min |
+| int1, 10 mismatch samples | about 80 min in all |
 | wakeup and startup, 32 cycles | about 5 min |
-| trim, stability, powerdown | under 1 min each |
-| whole CI run, commit 13333cd | 42 min |
-| whole CI run, commit 109fa14 | 52 min, with a 10-sample development run sharing the cores for its first 30 minutes |
+| trim search opening every deck | about 3 s (1.7 min before it ran on its own circuit) |
+| stability, powerdown | under 1 min each |
+| whole CI run, commit 325c4a4 | 56 min wall, 340 CPU-min |
 
-The run misses the 30-minute aim. The dc runs, which share the cores with everything else, set
-its length; the trim search that opens every deck costs about 3.6 minutes of each int1 run.
-The run has not been timed on a 2-core machine.
+The whole CI was not timed on the present commit. The trim search on its own circuit and the
+analog configuration on the merged extraction (about 5 instead of 20 CPU-minutes an int1 run)
+take roughly 100 CPU-minutes off the run of 325c4a4, which still leaves it over the 30-minute
+aim; the dc runs, which share the cores with everything else, set its length. The run has not
+been timed on a 2-core machine.
 
 ## Layout of the repository
 

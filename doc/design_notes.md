@@ -445,3 +445,32 @@ it in its 17 transients.
 - ngspice seeds every circuit alike, and the header and replica come first in every deck, so a
   mismatch sample draws the same values for them in both circuits. A stability deck at typical
   with seed 3 kept code 3 at 147.9 nA, against 147.7 nA in the whole-circuit search.
+
+## Mismatch of the tunnelling sinks
+
+Over the int1 bench's 10 fixed-seed samples on the merged extraction (21.8 to 79.4 dB, 9 under
+60), the error's sign followed the two 0.15/0.13 um sinks in all 10 samples. A weaker P sink made
+the state grow and a weaker N sink made it decay. The error also grew with their threshold
+difference: 1.2 mV gave 79.4 dB, 52 and -64 mV gave 21.8 and 23.6 dB. In development copies of
+the deck that keep every other draw, mismatch-free sinks lifted those two samples to 62.3 and
+61.2 dB. Ammeters in the worst sample show the path. At typical the sinks still carry 0.2 to
+1.6 nA in the fitted cycles, because CONTROL is still rising, and the N sink carries 4.7 times the
+P sink's current. The state moves CONTROL by 2 to 4 mV between the bench's two runs, so the
+sinks' difference current differs by 45 to 170 pA between the runs, and that reads as a leak.
+
+Attempt, not kept: each sink made a stack of two 1/0.13 um devices (layout option "s"). The stack has 13
+times the gate area and, at ff and 70 C, the same leakage (0.14 nA with no gate drive) and about
+the same current. Over 200 draws at tt, sigma(ln I) fell from 0.76 to 0.20. DRC and LVS are
+clean, and X1 carries 14.1 fF of wiring a side (13.8 before). Nominal figures: typical 61.3 dB
+(60.5 before), slow 43.8 dB (44.8), fast 39.3 dB (39.8). The samples read 29.2 to 53.4 dB,
+all 10 under 60; the new netlist draws other numbers, so the samples do not pair one to one.
+One sample's stacks made mismatch-free read 84.5 dB against 46.9. The leak is about 1.5e-3 a
+cycle per unit of ln(I_P/I_N), so 60 dB needs the sinks matched to about 2%. No size that the
+leakage at ff allows reaches that. The wakeup deck at fast did not settle either before or
+after (common modes 22.6/25.3 mV, then 21.0/24.0 mV at cycle 32). A schematic copy of the cells
+with a 45 mV sink mismatch read 71.0 dB, so the extraction is much more sensitive to the sinks
+than the schematic; why was not found.
+
+The stacks were not kept, because every sample still misses 60 dB and slow and fast lose 1 and
+0.5 dB; they stay here as a recorded attempt on the int1_gain_mismatch row (development runs of
+`signoff sim ... int1 --samples 10` on the tree of commit 325c4a4, run by hand, not in CI).
