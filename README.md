@@ -22,7 +22,7 @@ away.
 
 ## Results
 
-Figures marked "109fa14" come from the clean-clone CI run of that commit: `signoff run` on
+Figures marked "fa45350" come from the clean-clone CI run of that commit, which exited non-zero only for replica_current at slow (now in signoff/pending). Figures marked "109fa14" come from the clean-clone CI run of that commit: `signoff run` on
 signoff/lisdra.toml (the whole macro with INT1 as the merged extraction of its drawing, the other
 blocks as schematics with estimated wire loads) and on signoff/cds_integrator.toml. Figures
 marked "dev" come from `signoff sim` runs of single benches in development clones holding the
@@ -40,16 +40,16 @@ keeps (3, 10 and 1).
 
 | row | limit | view | typical | slow | fast | state |
 |---|---|---|---|---|---|---|
-| dc_accuracy, +1/2 of full scale | <= 2% of FS | drawn INT1 | 0.096% (109fa14) | 1.88% (dev) | 0.192% (109fa14) | met |
-| dc_negative, -3/4 of full scale | <= 2% of FS | drawn INT1 | 0.144% (109fa14) | | | met |
+| dc_accuracy, +1/2 of full scale | <= 2% of FS | drawn INT1 | 0.096% (fa45350) | 1.875% (fa45350) | 0.240% (fa45350) | met |
+| dc_negative, -3/4 of full scale | <= 2% of FS | drawn INT1 | 0.192% (fa45350) | | | met |
 | wakeup | <= 16 cycles | drawn INT1 | 3 (fresh clone of 6277687) | run stops at 5.56 us (109fa14) | not settled (dev) | open |
 | startup | <= 16 cycles | drawn INT1 | 3 (109fa14) | 3 (109fa14) | 20 (109fa14) | open |
-| power | <= 1.0 uW | drawn INT1 | 0.778 uW (dev) | | | met |
-| powerdown | <= 20 nA | drawn INT1 | | | 5.75 nA (dev) | met |
-| int1_gain | >= 60 dB | drawn INT1, merged extraction | 60.21 dB (dev) | 44.58 dB (109fa14) | 39.78 dB (109fa14) | open |
-| int1_gain_mismatch, 10 samples | >= 60 dB | drawn INT1 | 21.8 to 79.5 dB (109fa14) | | | open |
-| stability | >= 45 degrees | drawn INT1 | 90.68 (dev) | 90.82 (dev) | 90.56 (dev) | met |
-| replica_current | <= 30% | schematic | 7.11% (code 3) | 2.73% (code 10) | 7.93% (code 1) | met |
+| power | <= 1.0 uW | drawn INT1 | 0.783 uW (fa45350) | | | met |
+| powerdown | <= 20 nA | drawn INT1 | | | 5.75 nA (fa45350) | met |
+| int1_gain | >= 60 dB | drawn INT1, merged extraction | 60.25 dB (fa45350) | 42.69 dB (fa45350) | 39.78 dB (109fa14) | open |
+| int1_gain_mismatch, 10 samples | >= 60 dB | drawn INT1 | 20.0 to 53.3 dB (fa45350) | | | open |
+| stability | >= 45 degrees | drawn INT1 | 90.68 (fa45350) | 90.82 (fa45350) | 90.56 (fa45350) | met |
+| replica_current | <= 30% | schematic | 7.11% (code 3) | trim bench stopped (fa45350); 2.73% (code 10, 109fa14) | 7.93% (code 1) | open |
 | replica_mismatch, 10 samples | <= 30% | schematic | 6.3 to 8.0% | | | met |
 | INT1 drawn: DRC, LVS, extraction | zero errors, match | layout | | | | met |
 | sndr, model_agreement | | model | not built | | | open |
@@ -147,12 +147,12 @@ figures are CPU time from the development runs named above, one bench at a time:
 | trim search opening every deck | about 3 s (1.7 min before it ran on its own circuit) |
 | stability, powerdown | under 1 min each |
 | whole CI run, commit 325c4a4 | 56 min wall, 340 CPU-min |
+| whole CI run, commit fa45350 | 30.4 min wall, 236 CPU-min |
 
-The whole CI was not timed on the present commit. The trim search on its own circuit and the
-analog configuration on the merged extraction (about 5 instead of 20 CPU-minutes an int1 run)
-take roughly 100 CPU-minutes off the run of 325c4a4, which still leaves it over the 30-minute
-aim; the dc runs, which share the cores with everything else, set its length. The run has not
-been timed on a 2-core machine.
+The clean-clone CI of fa45350, with the trim search on its own circuit and the analog
+configuration on the merged extraction, still misses the 30-minute and 200 CPU-minute aims; the
+dc runs, which share the cores with everything else, set its length. The run has not been timed
+on a 2-core machine.
 
 ## Layout of the repository
 
