@@ -119,8 +119,8 @@ xndp2e P2EB P2ED VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u 
 * PMOS on, which passed 6 uA from VREFP into VINP at the fast corner. Each is a cross-coupled
 * shifter pulled down by the boosted phase and its complement, and a buffer, so its edges follow
 * P1B and P2B by a few ns and the PMOS opens after the early top-plate switch.
-xpullc1 SHIFTC1 P1B FOOT1 VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xpulld1 SHIFTD1 P1D FOOT1 VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xpullc1 SHIFTC1 P1B FOOT1 VSS sg13_lv_nmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u $ wins clearly on an unboosted 0.49 V phase (clock stopped at slow), where 1 um held the latch near balance for a microsecond
+xpulld1 SHIFTD1 P1D FOOT1 VSS sg13_lv_nmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
 xfoot1 FOOT1 EN VSS VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ the stack takes the two shifters from 6.7 to 2.2 nA on VDDH in power-down at fast
 xloadc1 SHIFTC1 SHIFTD1 VDDH VDDH sg13_lv_pmos w=0.15u l=2u ad=0.051p as=0.051p pd=0.98u ps=0.98u $ weak so a 0.7 V gate wins at VDDH 1.32 V
 xloadd1 SHIFTD1 SHIFTC1 VDDH VDDH sg13_lv_pmos w=0.15u l=2u ad=0.051p as=0.051p pd=0.98u ps=0.98u
@@ -130,8 +130,8 @@ xbufp1 BUFC1 SHIFTC1 VDDH VDDH sg13_lv_pmos w=0.5u l=2u ad=0.17p as=0.17p pd=1.6
 xbufn1 BUFC1 SHIFTC1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xoutp1 P1BN BUFC1 VDDH VDDH sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u $ 4 um of PMOS gate and its wiring
 xoutn1 P1BN BUFC1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xpullc2 SHIFTC2 P2B FOOT2 VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xpulld2 SHIFTD2 P2D FOOT2 VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xpullc2 SHIFTC2 P2B FOOT2 VSS sg13_lv_nmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xpulld2 SHIFTD2 P2D FOOT2 VSS sg13_lv_nmos w=3u l=0.13u ad=1.02p as=1.02p pd=6.68u ps=6.68u
 xfoot2 FOOT2 EN VSS VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xloadc2 SHIFTC2 SHIFTD2 VDDH VDDH sg13_lv_pmos w=0.15u l=2u ad=0.051p as=0.051p pd=0.98u ps=0.98u
 xloadd2 SHIFTD2 SHIFTC2 VDDH VDDH sg13_lv_pmos w=0.15u l=2u ad=0.051p as=0.051p pd=0.98u ps=0.98u
