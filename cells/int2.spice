@@ -34,7 +34,7 @@ xtbn RIGHTBN P2EB XN VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u 
 xshort LEFTBP P2B LEFTBN VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * AMPLIFIER
-xamp XP XN OUTP OUTN VDDA VSS WELL inv_amp units=10 $ settles in about 4 tau at ss, 0.45 V, 0 C
+xamp XP XN OUTP OUTN VDDA VSS WELL inv_amp units=10 pl=0.5u $ settles in about 4 tau at ss, 0.45 V, 0 C; 0.5 um PMOS holds 26 dB at +-35 mV a side at fast (25.9 dB with 0.3 um)
 
 * COMMON-MODE FEEDBACK
 * Sensed while the output settles and returned through C_S2A's right plates while they sample, so
