@@ -40,7 +40,19 @@ switch -exact -- $mode {
         }
         # the booster alone, so that a run whose common modes never settle still shows it
         set no_errors [lrepeat [llength $boost_samples] {0.0 0.0}]
-        puts "vboost_cycles = [::lisdra::wakeup_cycles $boost_samples $no_errors]"
+        set boost_cycles [::lisdra::wakeup_cycles $boost_samples $no_errors]
+        puts "vboost_cycles = $boost_cycles"
+        # the common-mode loops' shrink a cycle once the booster has settled, for the plan's
+        # budget of 2x a cycle; a run whose errors are all under the floor by then has none
+        foreach name {int1 int2} column {0 1} {
+            set errors {}
+            foreach pair $cm_errors { lappend errors [lindex $pair $column] }
+            if {[catch {::lisdra::cm_shrink $errors $boost_cycles} shrink]} {
+                puts stderr "${name}_cm_shrink not measured: $shrink"
+            } else {
+                puts "${name}_cm_shrink = [format %.3f $shrink]"
+            }
+        }
         set wake [::lisdra::wakeup_cycles $boost_samples $cm_errors]
         # the same count with the samples taken half a cycle earlier
         set early [::lisdra::sample_at $times $vboost \

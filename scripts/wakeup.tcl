@@ -44,3 +44,36 @@ proc ::lisdra::wakeup_cycles {vboost cm_errors {band_pct 5.0} {cm_band 0.020} {s
     }
     return [expr {$first_good + 1}]
 }
+
+# Common-mode shrink a cycle: the mean ratio |e(k+1)| / |e(k)| (geometric) from the largest error
+# at or after cycle first (counted from 1) to the first later cycle whose error is under floor
+# volts, or to the last cycle if none is. Below the floor the error is the loop's residue, not
+# its decay. A largest error under the floor, or at the last cycle, leaves nothing to measure
+# and fails, as do samples that are not numbers.
+proc ::lisdra::cm_shrink {errors first {floor 0.002}} {
+    foreach value $errors {
+        if {![is_number $value]} {
+            error "sample '$value' is not a number"
+        }
+    }
+    if {$first < 1 || $first > [llength $errors]} {
+        error "first cycle $first is not one of the [llength $errors] cycles"
+    }
+    set peak [expr {$first - 1}]
+    for {set k $peak} {$k < [llength $errors]} {incr k} {
+        if {abs([lindex $errors $k]) > abs([lindex $errors $peak])} { set peak $k }
+    }
+    set largest [expr {abs([lindex $errors $peak])}]
+    if {$largest < $floor} {
+        error "no common-mode error of $floor V or more from cycle $first on"
+    }
+    set end [expr {[llength $errors] - 1}]
+    if {$peak == $end} {
+        error "the largest common-mode error is at the last cycle"
+    }
+    for {set k [expr {$peak + 1}]} {$k < [llength $errors]} {incr k} {
+        if {abs([lindex $errors $k]) < $floor} { set end $k; break }
+    }
+    set last [expr {max(abs([lindex $errors $end]), 1e-9)}]
+    return [expr {pow($last / $largest, 1.0 / ($end - $peak))}]
+}

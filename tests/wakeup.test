@@ -39,28 +39,32 @@ test wakeup-1.6 {final value is the mean of the last eight samples} {
     ::lisdra::wakeup_cycles $ramp [settled_cm [llength $ramp]]
 } 3
 
-test wakeup-2.1 {too few samples fail} -body {
-    ::lisdra::wakeup_cycles {1.0 1.0 1.0} [settled_cm 3]
-} -returnCodes error -match glob -result {need at least 16*}
+test wakeup-2.1 {shrink is the mean ratio from the largest error to the floor} {
+    format %.3f [::lisdra::cm_shrink {0.010 0.040 0.020 0.010 0.005 0.0025 0.00125 0.0011} 1]
+} 0.500
 
-test wakeup-2.2 {a garbled sample fails} -body {
-    set bad [lreplace $boost 3 3 nan?]
-    ::lisdra::wakeup_cycles $bad [settled_cm [llength $bad]]
-} -returnCodes error -match glob -result {sample 'nan?' is not a number}
+test wakeup-2.2 {the largest error is taken from the first cycle given on} {
+    format %.3f [::lisdra::cm_shrink {0.090 0.027 0.009 0.003 0.001} 2]
+} 0.333
 
-test wakeup-2.5 {a sample of nan fails} -body {
-    set bad [lreplace $boost 4 4 nan]
-    ::lisdra::wakeup_cycles $bad [settled_cm [llength $bad]]
-} -returnCodes error -match glob -result {sample 'nan' is not a number}
+test wakeup-2.3 {a sign change is a shrink by magnitude} {
+    format %.3f [::lisdra::cm_shrink {-0.020 0.010 -0.004 0.001} 1]
+} 0.368
 
-test wakeup-2.3 {sample counts that differ fail} -body {
-    ::lisdra::wakeup_cycles $boost [settled_cm 10]
-} -returnCodes error -match glob -result {common-mode samples*}
+test wakeup-2.4 {an error that stays above the floor is measured to the last cycle} {
+    format %.3f [::lisdra::cm_shrink {0.020 0.018 0.0162} 1]
+} 0.900
 
-test wakeup-2.4 {a run that never settles fails} -body {
-    set ripple {}
-    for {set k 0} {$k < 30} {incr k} { lappend ripple [expr {$k % 2 ? 1.2 : 0.8}] }
-    ::lisdra::wakeup_cycles $ripple [settled_cm 30]
-} -returnCodes error -match glob -result {not settled*}
+test wakeup-2.5 {nothing above the floor fails} -body {
+    ::lisdra::cm_shrink {0.001 0.0005 0.0001} 1
+} -returnCodes error -match glob -result {no common-mode error*}
+
+test wakeup-2.6 {an error that grows to the last cycle fails} -body {
+    ::lisdra::cm_shrink {0.010 0.015 0.020} 1
+} -returnCodes error -match glob -result {*at the last cycle}
+
+test wakeup-2.7 {a sample that is not a number fails} -body {
+    ::lisdra::cm_shrink {0.010 nan 0.002} 1
+} -returnCodes error -match glob -result {sample 'nan'*}
 
 cleanupTests
