@@ -25,13 +25,18 @@ set channel [open int1.spice r]
 set lines [split [read $channel] \n]
 close $channel
 
-# SORTED CAPACITORS
-# Magic writes the parasitic capacitors in a different order from run to run, which moved the
-# solver's steps enough to stop a transient in one build and not in the next.
+# SORTED AND ROUNDED CAPACITORS
+# Magic writes the parasitic capacitors in a different order from run to run, and one value of
+# 35.27566f came out as 35.27567f in another build of the same commit. Either moved the solver's
+# steps enough to stop a transient in one build and not in the next, so the capacitors are
+# sorted and kept to four significant digits.
 set devices {}
 set capacitors {}
 foreach line $lines {
     if {[regexp {^C\d+ (\S+) (\S+) (\S+)$} $line -> first second value]} {
+        if {[regexp {^([0-9.eE+-]+)([a-zA-Z]*)$} $value -> number unit]} {
+            set value [format %.4g $number]$unit
+        }
         lappend capacitors "[join [lsort [list $first $second]]] $value"
     } else {
         lappend devices $line
