@@ -109,10 +109,13 @@ its bench or block is not built yet or because it was not run on the present cel
        loop moves no charge on X2: A3 integrates the sensed common mode and drives X2 through
        CCM, so it cannot leak the differential state through X2. Small sinks on X1, driven
        from A3's output, carry the gate-tunnelling charge that arrives every cycle and the
-       well ramp's charge at fast. INT1's error shrinks 0.55 to 0.74 a cycle in the wakeup deck
-       at typical, short of the 2x a cycle.
+       well ramp's charge at fast. On the extracted INT1 the wakeup deck reads a shrink of 0.760
+       (INT1) and 0.941 (INT2) a cycle at typical and 0.97 at slow (CI of 46258f8), short of
+       2x a cycle; INT2's
+       passive CMFB cannot go below 0.5 (design notes, common-mode shrink a cycle).
      - Run: int1 prints out_cm_mv and aeff_db with the loop in place; dc and wakeup print
-       int1_cm_mv and int2_cm_mv. The shrink per cycle stays listed in signoff/pending.
+       int1_cm_mv and int2_cm_mv, and wakeup prints int1_cm_shrink and int2_cm_shrink. The
+       shrink stays listed in signoff/pending with three recorded attempts.
    * - R16
      - medium
      - CT's bottom plate on the virtual-ground side moves its parasitic between X1 and X2.
@@ -190,11 +193,11 @@ A second reading of the plan raised four more cases.
      - The allowed 30 mV comparator offset moves INT2 by 15 mV a side, past the swing over which
        its gain is specified.
      - comparator_offset_block over 10 fixed mismatch samples (commit 486a39b): 3 sigma 7.7, 8.4
-       and 7.4 mV at typical, slow and fast, under 15 mV. int2_gain (cells of commit 97ff26a):
-       33.4, 35.6 and 25.9 dB at +-35 mV a side at typical, slow and fast, so the fast corner
-       misses 26 dB by 0.1 dB. Neither is repeated on the present cells. Feeding that gain to
-       the model waits for the model.
-     - run at every corner; the fast gain stays listed in signoff/pending
+       and 7.4 mV at typical, slow and fast, under 15 mV. INT2's PMOS are 0.5 um long, and
+       int2_gain reads 34.50, 36.59 and 26.68 dB at +-35 mV a side at typical, slow and fast
+       (development runs; 25.88 dB at fast with 0.3 um). The offset was not run again on the
+       present cells. Feeding that gain to the model waits for the model.
+     - run at every corner; the model's part stays listed in signoff/pending
    * - S4
      - A valid strobe every 128 clocks from reset marks the first two sinc3 words, which are
        still filling, as valid.

@@ -22,17 +22,14 @@ away.
 
 ## Results
 
-Figures marked "fa45350" come from the clean-clone CI run of that commit, which exited non-zero only for replica_current at slow (now in signoff/pending). Figures marked "109fa14" come from the clean-clone CI run of that commit: `signoff run` on
-signoff/lisdra.toml (the whole macro with INT1 as the merged extraction of its drawing, the other
-blocks as schematics with estimated wire loads) and on signoff/cds_integrator.toml. Figures
-marked "dev" come from `signoff sim` runs of single benches in development clones holding the
-cells, layout and decks of commit d1ea7ec (complementary input and reference switches, trim
-search on its own circuit), made before that commit. Some were taken on the way there: stability at slow before the
-switches changed, power, powerdown and stability at typical and fast before the latch-node
-estimates of the booster's new shifters, and wakeup at fast on the tree of 325c4a4. The whole CI was not run on the present
-commit before these tables were written. The real-number model and the decimator are not built
-yet. signoff/pending lists every row that is not met, with its best figure, and every part that
-is not built.
+Figures marked "46258f8" come from the clean-clone CI run of that commit (`.ci/run` with an empty
+HOME), which ended SIGNOFF OPEN on both configurations: `signoff run` on signoff/lisdra.toml (the
+whole macro with INT1 as the merged extraction of its drawing, the other blocks as schematics
+with estimated wire loads) and on signoff/cds_integrator.toml. The commits after 46258f8 change
+only this file, the design notes, the design review table and the reasons written in
+signoff/pending. The real-number
+model and the decimator are not built yet. signoff/pending lists every row that is not met, with
+its best figure, and every part that is not built.
 
 Corners: typical is tt, 0.5 V, 1.2 V, 27 C; slow is ss, 0.45 V, 1.08 V, 0 C; fast is ff, 0.55 V,
 1.32 V, 70 C. Every bench first runs the trim search at 0.5 V and 27 C and holds the code it
@@ -40,35 +37,35 @@ keeps (3, 10 and 1).
 
 | row | limit | view | typical | slow | fast | state |
 |---|---|---|---|---|---|---|
-| dc_accuracy, +1/2 of full scale | <= 2% of FS | drawn INT1 | 0.096% (fa45350) | 1.875% (fa45350) | 0.240% (fa45350) | met |
-| dc_negative, -3/4 of full scale | <= 2% of FS | drawn INT1 | 0.192% (fa45350) | | | met |
-| wakeup | <= 16 cycles | drawn INT1 | 3 (fresh clone of 6277687) | run stops at 5.56 us (109fa14) | not settled (dev) | open |
-| startup | <= 16 cycles | drawn INT1 | 3 (109fa14) | 3 (109fa14) | 20 (109fa14) | open |
-| power | <= 1.0 uW | drawn INT1 | 0.783 uW (fa45350) | | | met |
-| powerdown | <= 20 nA | drawn INT1 | | | 5.75 nA (fa45350) | met |
-| int1_gain | >= 60 dB | drawn INT1, merged extraction | 60.25 dB (fa45350) | 42.69 dB (fa45350) | 39.78 dB (109fa14) | open |
-| int1_gain_mismatch, 10 samples | >= 60 dB | drawn INT1 | 20.0 to 53.3 dB (fa45350) | | | open |
-| stability | >= 45 degrees | drawn INT1 | 90.68 (fa45350) | 90.82 (fa45350) | 90.56 (fa45350) | met |
-| replica_current | <= 30% | schematic | 7.11% (code 3) | trim bench stopped (fa45350); 2.73% (code 10, 109fa14) | 7.93% (code 1) | open |
-| replica_mismatch, 10 samples | <= 30% | schematic | 6.3 to 8.0% | | | met |
-| INT1 drawn: DRC, LVS, extraction | zero errors, match | layout | | | | met |
+| dc_accuracy, +1/2 of full scale | <= 2% of FS | drawn INT1 | 0.0962% (46258f8) | 1.8269% (46258f8) | 0.2404% (46258f8) | met |
+| dc_negative, -3/4 of full scale | <= 2% of FS | drawn INT1 | 0.1923% (46258f8) | | | met |
+| wakeup | <= 16 cycles | drawn INT1 | 3 (46258f8) | 2 (46258f8) | not settled, common modes 30.2 and 25.9 mV from VINV (46258f8) | open |
+| startup | <= 16 cycles | drawn INT1 | 3 (46258f8) | 3 (46258f8) | not settled, 16.6 and 13.6 mV at the end (46258f8) | open |
+| power | <= 1.0 uW | drawn INT1 | 0.787 uW (46258f8) | | | met |
+| powerdown | <= 20 nA | drawn INT1 | | | 5.90 nA (46258f8) | met |
+| int1_gain | >= 60 dB | drawn INT1, merged extraction | 60.25 dB (46258f8) | 41.96 dB (46258f8) | 42.30 dB (46258f8) | open |
+| int1_gain_mismatch, 10 samples | >= 60 dB | drawn INT1 | 20.0 to 53.2 dB (46258f8) | | | open |
+| stability | >= 45 degrees | drawn INT1 | 90.64 (46258f8) | 90.77 (46258f8) | 90.84 (46258f8) | met |
+| replica_current | <= 30% | schematic | 7.11% (code 3, 46258f8) | 2.73% (code 10, 46258f8) | 7.93% (code 1, 46258f8) | met |
+| replica_mismatch, 10 samples | <= 30% | schematic | 6.3 to 8.0% (46258f8) | | | met |
+| INT1 drawn: DRC, LVS, extraction | zero errors, match | layout | | | | met (46258f8) |
 | sndr, model_agreement | | model | not built | | | open |
 | decimator rows | | | not built | | | open |
 
-On the schematic of the cells of 13333cd (development runs) int1 read 65.7, 50.3 and 38.0 dB,
-the wakeup deck closed in 3, 2 and 8 cycles and startup at fast in 9; the drawn INT1's extra
-wiring on X2 (0.42 pF a side) slows A2 and costs about 5 dB at typical. The comparator offset (3 sigma 7.4 to 8.4 mV over 10 samples) and
-INT2's loaded gain at +-35 mV (33.4, 35.6 and 25.9 dB) are from `make offsets` on older cells
-(commits 486a39b and 97ff26a) and were not repeated. doc/crossings.md gives each block's
-shortest bench at the crossings of the ranges.
-
-"Run stops" means that ngspice ended the transient with "timestep too small" before the bench's
-last cycle, so the row has no figure there.
+The wakeup deck also prints each common-mode loop's shrink a cycle, against the plan's 2x
+(0.5): INT1 0.760 and INT2 0.941 at typical, 0.972 and 0.964 at slow (46258f8), which
+signoff/pending holds. On the schematic of the cells of 13333cd (development runs) int1 read
+65.7, 50.3 and 38.0 dB, the wakeup deck closed in 3, 2 and 8 cycles and startup at fast in 9; the
+drawn INT1's extra wiring on X2 (0.42 pF a side) slows A2 and costs about 5 dB at typical. The
+comparator offset (3 sigma 7.4 to 8.4 mV over 10 samples) is from `make offsets` on the cells of
+486a39b. INT2's loaded gain at +-35 mV a side reads 34.50, 36.59 and 26.68 dB at typical, slow
+and fast with its 0.5 um PMOS (int2_gain deck, development runs of the cells of 519470f).
+doc/crossings.md gives each block's shortest bench at the crossings of the ranges.
 
 ## Commands
 
 The main job, the whole modulator converting a DC input of +1/2 of full scale at typical and
-printing its figures (about 20 CPU-minutes):
+printing its figures (about 30 CPU-minutes):
 
     make convert
 
@@ -135,24 +132,31 @@ reads the IMON current after it settles, and keeps the code nearest 160 nA (scri
 
 ## Run time
 
-On this machine's 8 cores, with both configurations running side by side. The per-bench
-figures are CPU time from the development runs named above, one bench at a time:
+On this machine's 8 cores, with both configurations running side by side (clean-clone CI of
+46258f8):
 
-| run | CPU time |
+| run | time |
 |---|---|
-| dc, 150 cycles, one corner | 19 to 22 min (7 s a cycle at slow) |
-| int1, two runs of 22 cycles and the probes, merged extraction | about 5 to 9 min |
-| int1, 10 mismatch samples | about 80 min in all |
-| wakeup and startup, 32 cycles | about 5 min |
-| trim search opening every deck | about 3 s (1.7 min before it ran on its own circuit) |
+| dc, 150 cycles, one corner | 34.3, 38.5 and 32.1 min wall at typical, slow and fast; 12.6 to 15.2 CPU-s a cycle |
+| dc_negative, typical | 34.5 min wall |
+| int1 in lisdra, two runs of 22 cycles and the probes, merged extraction | 8.9 to 11.0 min wall a corner |
+| int1 in lisdra, 10 mismatch samples | 9.0 to 9.7 min wall a sample, 93 min in all |
+| int1 in cds_integrator | 14.3 to 16.6 min wall a corner |
+| wakeup and startup, 32 cycles | 8.0 to 11.8 min wall a corner |
+| power, typical | 9.1 min wall |
+| trim bench, one corner or sample | 1.4 to 2.0 min wall |
+| trim search opening every deck | about 3 s |
 | stability, powerdown | under 1 min each |
 | whole CI run, commit 325c4a4 | 56 min wall, 340 CPU-min |
-| whole CI run, commit fa45350 | 30.4 min wall, 236 CPU-min |
+| whole CI run, commit ffff9ca | 42.1 min wall, about 316 CPU-min |
+| whole CI run, commit 46258f8 | 46.7 min wall, 355 CPU-min |
 
-The clean-clone CI of fa45350, with the trim search on its own circuit and the analog
-configuration on the merged extraction, still misses the 30-minute and 200 CPU-minute aims; the
-dc runs, which share the cores with everything else, set its length. The run has not been timed
-on a 2-core machine.
+The per-run figures are wall times from the run folders' timestamps, with every bench of both
+configurations sharing the 8 cores, so each is an upper bound on its CPU time. The whole run's
+CPU time is the machine's user, nice and system time over the run, with nothing else running.
+The run misses the 30-minute and 200 CPU-minute aims. The dc decks set its length; their steps
+are held to 20 ns since 0dcd546 (design notes, whole-macro transients that stop), which costs
+about 4 to 11% more CPU a cycle. The run has not been timed on a 2-core machine.
 
 ## Layout of the repository
 

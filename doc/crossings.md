@@ -21,35 +21,45 @@ so it ran there (`--at vdd=0.5 --at temp=27`) with each crossing's process, pass
 ## Runs
 
 Every figure below comes from `signoff sim crossings/sweep.toml BENCH --corner CROSSING
---samples 0` on the schematic, in a copy of the tree at the commit named here. The comparator,
-level shifter, DAC and clock generator decks ran at commit 486a39b; the header and trim decks at
-97ff26a (well bias and sag fingers in); the wakeup deck at 9d55178 (common-mode loop in, comparator
-latch estimates still 1 fF, no rshunt); the int1, booster and stability decks at b1410a4.
+--samples 0` on the schematic, in a clone of the tree at the commit named here. The comparator,
+level shifter, DAC, clock generator, header, trim, stability and booster decks ran last at
+0842f49 (complementary input switches, the booster's VDDH shifters with 3 um pull-downs, the trim
+search on its own circuit). The int1 and wakeup decks were started at 0842f49 too, but were
+stopped unfinished when the machine was needed for other runs, except int1 at
+ss_mos_bcs_passives, which stopped on "timestep too small" at 3.2 us. Their figures below are
+the older ones: the wakeup deck at 9d55178 (common-mode loop in, comparator latch estimates
+still 1 fF, no rshunt) and the int1 deck at b1410a4, both before the tunnelling sinks.
 
 | block, bench | figure | ss_cold_vddh_high | ff_hot_low_vddh_low | ff_hot_low_vddh_high | ss_mos_bcs_passives | ff_mos_wcs_passives |
 |---|---|---|---|---|---|---|
-| comparator, comparator_block | decision time (ns), wrong decisions | 170, 0 | 18.8, 0 | 18.8, 0 | 170, 0 | 14.9, 0 |
-| level shifter, level_shifter_block | DOUT delay (ns), VDDH leakage (nA) | 14.6, 0.012 | 5.8, 0.68 | 4.7, 0.81 | 14.7, 0.005 | 4.3, 0.81 |
-| DAC, dac_block | settling of the sampling plates (ns) | 849 | 25 | 25 | 849 | 12.7 |
-| clock generator, clock_gen_block | phase gaps 1-2 and 2-1 (ns) | 229, 237 | 9.7, 9.8 | 9.6, 9.8 | 229, 237 | 5.3, 5.4 |
-| header, header_block | code, VDDA held (V), power-down (nA) | 10, 0.420, 0.14 | 1, 0.311, 2.0 | 1, 0.325, 2.6 | 10, 0.420, 0.09 | 1, 0.383, 2.7 |
+| comparator, comparator_block | decision time at 100 mV common mode (ns), wrong decisions | 517, 0 | 24.4, 0 | 24.4, 0 | 516, 0 | 20.5, 0 |
+| level shifter, level_shifter_block | DOUT delay (ns), VDDH leakage (nA) | 14.6, 0.021 | 5.8, 0.69 | 4.7, 0.82 | 14.7, 0.012 | 4.3, 0.82 |
+| DAC, dac_block | settling of the sampling plates (ns) | 848 | 25 | 25 | 849 | 12.7 |
+| clock generator, clock_gen_block | phase gaps 1-2 and 2-1 (ns) | 229, 237 | 9.7, 9.8 | 9.7, 9.8 | 229, 237 | 5.3, 5.4 |
+| header, header_block | code, VDDA held (V), power-down (nA) | 10, 0.420, 0.26 | 1, 0.311, 3.8 | 1, 0.325, 5.0 | 10, 0.420, 0.11 | 1, 0.383, 5.0 |
 | header and replica, trim | code, replica error | 10, 2.7% | 1, 10.8% | 1, 7.9% | 10, 2.7% | 1, 7.9% |
-| booster, booster_block | VBOOST (V), ripple, cycles to settle | 0.746, 15.1%, 2 | 0.766, 7.0%, 3 | 0.766, 7.0%, 3 | 0.728, 17.2%, 2 | 0.968, 5.5%, 3 |
-| amplifiers, stability | worst phase margin (degrees) | stopped | 92.7 | 93.7 | stopped | 90.5 |
-| INT1, int1 | A_eff (dB), output common mode (mV) | 43.7, -5.1 | 17.2, -67.5 | 16.3, -73.4 | 45.4, -5.1 | 18.4, -73.9 |
+| booster, booster_block | VBOOST (V), ripple, cycles to settle | 0.743, 15.4%, 2 | 0.761, 7.2%, 3 | 0.761, 7.2%, 3 | 0.725, 17.5%, 2 | not finished |
+| amplifiers, stability | worst phase margin (degrees) | 90.8 | 92.7 | 93.7 | 90.8 | 90.5 |
+| INT1, int1 | A_eff (dB), output common mode (mV) | 43.7, -5.1 | 17.2, -67.5 | 16.3, -73.4 | 45.4, -5.1; at 0842f49 stopped at 3.2 us | 18.4, -73.9 |
 | whole macro, wakeup | INT1 and INT2 common mode (mV) | -8.3, -4.7 | -68.2, -58.7 | stopped at 51.8 us | -9.1, -5.7 | not settled |
+
+The comparator block deck reads the decision time at five input common modes from 100 to
+300 mV; the table gives the slowest, at 100 mV.
+The booster block at ff_mos_wcs_passives ran beside the int1 and wakeup decks and had not
+finished when they were stopped.
 
 ## Reading
 
 The comparator, level shifter, DAC, clock generator, header, trim and booster work at every
 crossing. The slow crossings behave as the slow corner does: phases of 230 ns gap, DAC plates
-settled in 0.85 us of a 3.9 us phase, and the comparator deciding in 170 ns. The booster's ripple
+settled in 0.85 us of a 3.9 us phase, and the comparator deciding in 133 to 517 ns, slowest at
+a 100 mV input common mode. The booster's ripple
 (15 to 17% at the slow crossings) is over the plan's 2%, as at the slow corner, but VBOOST
 settles in 2 or 3 cycles everywhere.
 
-The stability deck stopped on "timestep too small" at 1.9 us at both slow crossings, in one of
-its held-phase transients, so it gave no margin there; at the fast crossings every loop has at
-least 90.5 degrees.
+The stability deck runs at every crossing since the trim search has its own circuit, and every
+loop has at least 90.5 degrees. It used to stop on "timestep too small" at 1.9 us at both slow
+crossings, in the search's code-2 step.
 
 INT1 misses the 60 dB row at every crossing, as it does at the slow and fast corners (design
 notes). At the slow crossings the state grows (retention above 1, as at the slow corner). At the
@@ -68,7 +78,7 @@ count needs, so the deck reports no wake-up there. The other crossings were not 
 No case became a row of a configuration of its own. Every INT1 and wakeup miss here is the miss
 of a sign-off corner that signoff/pending already lists, and the stability stop is a simulation
 that did not finish rather than a margin that was missed. They stand in signoff/pending as
-crossing_int1, crossing_wakeup and crossing_stability, to be run again once the common-mode loop
-holds at fast and the slow-corner leak is found. The wakeup run at ff_hot_low_vddh_high that
+crossing_int1 and crossing_wakeup, to be run again once the common-mode loop holds at fast and
+the slow-corner leak is found. The wakeup run at ff_hot_low_vddh_high that
 stopped on "timestep too small" at 51.8 us ran before the sign-off options gained rshunt, and was
 not repeated.

@@ -171,6 +171,28 @@ side, where the low side leaves the NMOS about 2.6 kT/q, just under the 26 dB th
 plan reading asks for. A lower well voltage would trade VDDA for a higher trip point, and was
 not tried.
 
+INT2's PMOS were then made longer, which raises their output resistance where the NMOS side has
+run out of headroom. The int2_gain deck at fast, on development copies of the cells of 8d0eac0
+with only INT2's amplifier changed (loaded gain at +-35 mV a side; 25.88 dB before):
+
+| INT2's inverter | fast (dB) |
+|---|---|
+| NMOS 1/4 um (W/L kept) | 25.98 |
+| PMOS 13.3/0.4 um (W/L kept) | 26.24 |
+| PMOS 16.7/0.5 um (W/L kept) | 26.53 |
+| PMOS 10/0.4 um | 26.40 |
+| PMOS 10/0.5 um | 26.68 |
+| NMOS 1/4 um and PMOS 16.7/0.5 um | 26.64 |
+
+Kept: PMOS 10/0.5 um (inv_amp's new pl parameter; A1, A2 and A3 keep 0.3 um), the highest gain
+in the table, with less gate area than the 16.7/0.5 um PMOS. The same deck reads 34.50 dB at
+typical and 36.59 dB at slow (35.59 dB before at slow; on the unchanged cells the deck's operating point at +35 mV did
+not converge at typical, which was not traced). With the conversion's 20 ns steps the dc deck
+read 0.0962%, 1.8269% and 0.2404% at typical, slow and fast with the change, the same to four
+digits as without it (development runs of 8d0eac0 with both changes, and with the step limit
+alone). With 50 ns steps it had read 0.0962%, 1.9231% and 0.2404%, and the unchanged cells
+stopped at slow (whole-macro transients that stop).
+
 ## Attempts on the int1_gain row
 
 The row asks for 60 dB at typical, slow and fast, on the extracted INT1. The attempts so far,
@@ -209,6 +231,30 @@ to +2.1e-6. The extraction's 0.42 pF of wiring on each X2 raises the time consta
 tried in the whole macro: a header whose current depends less on VDD and temperature, less load
 on X2 (CCM is 1.26 pF a side and could shrink now that the sinks carry the steady charge), and
 a compensation excess switched in by the fast-process decode, as the wells are.
+
+## Attempts on the wake-up and start-up rows
+
+Both rows ask for 16 cycles at every corner. At fast on the drawn INT1 neither closes, because
+the integrators' output common modes settle just outside the 20 mV window around VINV. The
+attempts so far, each with the figure it gave at fast (the sections above hold the detail):
+
+1. The common-mode loop (A3 driving both X2 through CCM): the wakeup deck ended with INT1's and
+   INT2's common modes 88 and 79 mV below VINV, because the well ramp leaves X2 beyond the
+   loop's reach and A2's tunnelling brings charge every cycle.
+2. CCM and the loop's integrating capacitor resized alone (32 units and 2 units): X2 came within
+   1 mV, but OUT stayed 19 to 31 mV low and falling.
+3. The tunnelling sinks on X1 with a 4 um diode load: on the schematic the wakeup deck closed in 8
+   cycles and the startup deck in 9. On the merged extraction of the drawn INT1 (clean-clone CI
+   of 109fa14) the wakeup deck ended with the common modes 23 and 25 mV from VINV, and the startup
+   deck closed in 20 cycles.
+4. Stacked sinks, 13 times the gate area (mismatch of the tunnelling sinks, below): 21.0 and
+   24.0 mV at cycle 32, still outside the window. Not kept.
+
+The difference between the schematic and the drawing at fast was not traced. The wiring on X2
+(0.42 pF a side) and the sinks' drawn junctions are the first suspects. In the clean-clone CI of ffff9ca the
+wakeup deck at fast ended with the common modes 32 and 34 mV from VINV and the startup deck at
+16.5 and 19.8 mV, in both without the settled cycles the count needs. Typical and slow closed
+in 2 to 3 cycles in both decks.
 
 ## Wiring on X1 in the drawn INT1
 
@@ -272,11 +318,11 @@ difference between the two netlists that we know of; the 1.6 dB was not traced f
 
 ## Booster ripple
 
-The plan allows 2% of ripple on VBOOST; the booster block deck reads 5.7%, 15.1% and 6.5% at
-typical, slow and fast. A saved waveform at typical shows where it goes: the phase drivers' own
+The plan allows 2% of ripple on VBOOST; the booster block deck reads 5.62%, 15.34% and 6.70% at
+typical, slow and fast (development runs of 0842f49). A saved waveform at typical shows where it goes: the phase drivers' own
 load (P1B and P1EB, 50 fF) takes about 17 mV out of the 3 pF reservoir, and the output switch
 turns on together with the bottom plate, so VBOOST flows back into a top that is still rising.
-Two attempts, each in the block deck at the three corners:
+Three attempts, each in the block deck at the three corners:
 
 1. The output switches gated through a skewed inverter pair (a few ns later on, with the phase
    off), and the reservoir raised from 3 to 9 pF: 1.63%, 5.73% and 3.42%, with the booster's own
@@ -287,9 +333,22 @@ Two attempts, each in the block deck at the three corners:
    0.12 V while the switch was on.
 
 Neither is kept, because the first costs four cycles of wake-up at typical for a budget it still
-misses at two corners. A switch that turns on only once its top is above VBOOST is the next
-step. The dip lasts about 40 ns at the start of a 3.9 us phase, so the switches' on-resistance
-is back at its settled value long before the integrators sample.
+misses at two corners. The dip lasts about 40 ns at the start of a 3.9 us phase, so the
+switches' on-resistance is back at its settled value long before the integrators sample.
+
+3. A pump whose tops are high before their switches close: each bottom plate falls only in the
+   other pump's phase (bottom A follows P2, bottom B follows P1, the charger gates swapped to
+   match), so both tops sit near 2 VDDD through the non-overlap gap, and the output switch meets
+   a top already above VBOOST. The last stage of the P1B, P1EB, P2B and P2EB drivers also ran
+   from its own pump's top, so their edges drew on the flying capacitor. With the reservoir
+   kept at 3 pF the block deck read 3.32%, 6.47% and 5.86% (5.62, 15.34 and 6.70% before), the
+   booster woke in 3 cycles at every corner, VDD current fell from 93 to 82 nA at typical, and
+   the powerdown deck at fast read 5.89 nA. What is left differs by corner. At fast VBOOST falls
+   about 9 mV/us through every phase into leakage (about 40 nA at ff and 70 C, two thirds of it
+   the four VBOOST shifters' off 1/0.5 um input NMOS), which no timing change removes. At
+   typical and slow the bottom-plate driver's 4 um PMOS sags for a few ns while the switch
+   passes about 90 fC. The whole modulator was not run on this pump, so it is not kept; less
+   leakage in the VBOOST shifters and a softer switch turn-on are the next steps.
 
 ## Switches at the slow corner
 
@@ -415,6 +474,48 @@ non-overlap gap of 8 ns at fast.
   and two builds give the same netlist byte for byte. On a fresh clone with the sorted netlist
   the stability deck ran at all three corners; the whole CI was not run on it.
 
+- The trim bench at slow, which powers the whole circuit up from rest for each code with the
+  clock stopped, stopped with "timestep too small" at 3.28 us (code 3) in the clean-clone CI of
+  fa45350, and at 2.6 to 16 us in 7 of 10 mismatch samples in a development run of the same tree.
+  Saved points before every stop show the P2BN shifter of the booster mid-flip: the clock stops
+  in phase 2, P2B sits at the unboosted 0.49 V, and its 1/0.13 um pull-down so nearly balanced
+  the 0.15/2 um load that SHIFTC2 hung near 0.7 V for about a microsecond. Latch-node estimates
+  of 10 fF instead of 5 fF carried the six stopped cases through when each ran alone, but the
+  whole bench then stopped at other codes (in 6 of 11 runs), so the estimates only moved the stop.
+  Fix: pull-downs of 3/0.13 um in both shifters, which win clearly on an unboosted phase. The
+  trim bench at slow then ran through in all 11 runs (2.73% nominal, 1.91 to 2.74% over the
+  samples), with or without the larger estimates; the estimates stay at 5 fF. The booster block
+  deck reads the same ripple as before (5.62, 15.34, 6.70% at typical, slow, fast) and the
+  powerdown deck at fast 5.90 nA (5.75 nA before).
+
+- The startup deck at typical stopped with "timestep too small" at 7.02 us (CI runs of
+  13333cd and fa45350, and a development run with the 3 um shifter pull-downs). The saved points
+  before the stop show the comparator's latch nodes regenerating while VDD ramps through about
+  0.35 V. Alone, the same deck ran through with method = trap or with the default trtol = 7, but
+  trtol = 7 in the startup deck stopped the slow deck at 9.2 us, so neither was adopted. The same deck then
+  ran through at typical in the clean-clone CI of ffff9ca (3 cycles), with the same cells; what
+  differs between that run and the development run was not found.
+
+- The slow dc deck stopped with "timestep too small" at 333.94 us, the 43rd cycle, in the
+  clean-clone CI of 347b643 and again in a development run of 8d0eac0 on this machine (the CI of
+  ffff9ca, with the same cells, ran through). Every node saved from 333.8 us on shows the
+  comparator's latch regenerating (LN 0.21 to 0.26 V, LP 0.15 to 0.135 V) while P1EB rises, and
+  no node outside its rails. From that point no step was accepted down to 6e-20 s, with
+  itl4 = 30 or 100, or with gmin = 1e-13, so more Newton iterations do not help; our reading is
+  that a device evaluation returned NaN there, as in the stops above, but that was not traced.
+  Fix: the conversion transient's steps are held to 20 ns instead of 50 ns (benches/convert.inc).
+  The slow deck then ran its 150 cycles (1.8269%), and typical, fast and dc_negative read 0.0962%,
+  0.2404% and 0.0962% (development runs of 8d0eac0 with that change). They took 12.18, 13.91
+  and 11.48 CPU-s a cycle at typical, slow and fast, against 11.69, 12.53 and 10.86 for 50 ns
+  runs of the same machine load with INT2's longer PMOS (inverter gain at the fast corner),
+  so about 4 to 11% more. The step limit changes the path of the transient and is not shown to remove the cause.
+- The clean-clone CI of d7205e9, which carries that step limit, stopped the slow dc deck again,
+  at 5.50 us, near the first strobes, where the slow deck had stopped before (above). Its
+  extraction differed from the development runs' in one value only, 35.27566f against 35.27567f
+  for C189 (OUTP to X2N), so Magic's extraction is not repeatable in the last digit either.
+  layout/extract.tcl now keeps the parasitic capacitors to four significant digits, so that the
+  netlist, and with it the transient, is the same in every build.
+
 ## Trim search circuit
 
 The trim search used to step the deck's whole circuit, which took about 1.7 of the 6.8
@@ -474,3 +575,77 @@ than the schematic; why was not found.
 The stacks were not kept, because every sample still misses 60 dB and slow and fast lose 1 and
 0.5 dB; they stay here as a recorded attempt on the int1_gain_mismatch row (development runs of
 `signoff sim ... int1 --samples 10` on the tree of commit 325c4a4, run by hand, not in CI).
+
+Second attempt, not kept: the two sinks swapped between X1P and X1N every phase, so each X1
+takes the mean of both and their difference cancels over a cycle. Each sink's drain goes to the
+two X1 through a 0.15/0.13 um NMOS gated by P1B and another gated by P2B (four switches, two
+nodes). It was tried first on the schematic, with
+the int1 bench at typical over its 10 fixed-seed samples, beside the unchanged schematic in the
+same runs (development clones of 0842f49; INT1's own draws pair one to one, because the switches
+come after every other INT1 device):
+
+| sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| fixed sinks (dB) | 72.5 | 59.6 | 57.9 | 62.9 | 59.6 | 58.2 | 62.4 | 62.3 | 65.1 | 65.8 |
+| swapped sinks (dB) | 67.2 | 63.0 | 84.3 | 66.8 | 58.2 | 86.7 | 85.9 | 65.8 | 103.7 | 64.6 |
+
+Nominal typical reads 65.3 dB both ways. Nine samples of ten now hold 60 dB on the schematic
+against six, and the worst moves from 57.9 to 58.2 dB. Sample 5 follows something other than
+the sinks.
+
+Third attempt, not kept: the same swap drawn (layout/int1.tcl, the two sinks and four switches
+in the A1 cluster, gated by P1EB and P2EB because risers from that row may only reach tracks
+above VSS). DRC, LVS and pex passed (117,940 um2). On the merged extraction the int1 bench read
+58.50 dB at typical, 42.24 dB at slow and 37.53 dB at fast (60.25 and 42.69 dB with fixed sinks in
+the CI of fa45350, 39.78 dB in the CI of 109fa14), and the first seven mismatch samples 24.3 to 47.0 dB; the last three were stopped
+unfinished. On the extraction the swap does not help, so the sinks' DC mismatch is not the
+whole of what the extraction is sensitive to. The four switches' charge on X1 and their own
+mismatch are the first suspects; neither was measured.
+
+## Common-mode shrink a cycle
+
+The plan asks each common-mode loop to shrink its error at least 2x a cycle. The wakeup bench
+now prints int1_cm_shrink and int2_cm_shrink: the mean ratio of one cycle's common-mode error
+to the last, from the largest error after the booster has settled down to the first cycle
+under 2 mV (or to the last cycle). Development runs of `signoff sim ... wakeup` on the working
+tree of 8d0eac0 with that measurement, merged extraction of INT1:
+
+| corner | INT1 | INT2 |
+|---|---|---|
+| typical | 0.798 | 0.783 |
+| slow | 0.972 | 0.968 |
+| typical, INT1 from its schematic | 0.485 | 0.717 |
+| slow, INT1 from its schematic | 0.808 | 0.884 |
+
+INT2's CMFB cannot reach 2x a cycle however large its sense capacitors. In phase 1 the two sense
+capacitors (Csense each) share their charge with C_S2A's right plates, so the common-mode error
+e leaves e Csense / (Csense + C_S2A) on those plates, and phase 2 moves C_S2A times that into CF.
+The error therefore shrinks to 1 - (C_S2A / CF) Csense / (Csense + C_S2A) a cycle, 0.75 with
+today's equal capacitors and never below 1 - C_S2A / CF = 0.5, since C_S2A / CF = 1/2 is the
+loop's coefficient c1. INT2's input common mode is also INT1's output common mode through
+C_S2A, so INT2's error cannot fall faster than INT1's. In the extraction, INT1's loop is slow
+for reasons that its gain does not explain: the integrating capacitor CINT (79 fF) has 32.6 fF
+of wiring in parallel from CMSUM to CONTROL, CMSUM couples 21.0 fF to SENSEBOTN against 3.9 fF
+to SENSEBOTP, and the sense plates couple about 19 fF to each other.
+
+Three attempts, none kept (development runs of the wakeup deck, same tree):
+
+1. INT2's sense capacitors doubled to 1.6 pF (the CMFB's side 23.05 to 32.6 um), which the
+   formula above puts at 0.67: on the extracted INT1 at typical INT2 read 0.754 and INT1 0.790.
+   INT2 follows INT1's slow error.
+2. INT1's loop gain doubled on the schematic (two sense units a side instead of one): typical
+   0.200 (INT1) and 0.682 (INT2), slow 0.784 and 0.886. The loop gain sets the shrink at typical
+   and not at slow, where both schematics lose about 0.6 mV of error a cycle, nearly a constant
+   step rather than a ratio; what limits it there was not traced.
+3. The same doubled sense units drawn (layout/int1.tcl, sense row of seven columns). DRC, LVS and
+   pex passed. On the merged extraction: typical 0.774 and 0.782, slow 0.969 and 0.965, and at
+   fast the deck still ended 28.6 and 30.4 mV from VINV without settling. Doubling the loop gain
+   did almost nothing on the extraction, so the wiring above is not the whole cause either.
+
+With INT2's PMOS made 0.5 um long (inverter gain at the fast corner), the clean-clone CI of
+46258f8 read 0.760 (INT1) and 0.941 (INT2) at typical and 0.972 and 0.964 at slow: INT2's error
+now falls more slowly than before the change (0.783), which was not traced.
+
+The row stays pending with these figures. The next steps are a loop whose gain does not rest on
+one unit capacitor against its wiring, CMSUM routed away from SENSEBOTN and CONTROL, and, for
+INT2, an active loop like INT1's instead of the passive one.
