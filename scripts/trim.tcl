@@ -1,6 +1,48 @@
-# Bias trim search, as the tester runs it.
-namespace eval ::lisdra {}
+# Bias trim, as the tester runs it.
+namespace eval ::lisdra {
+    variable trim_settle 30e-6 ;# wait from the last TRIM pin change to the IMON reading
+}
 source [file join [file dirname [file normalize [info script]]] number.tcl]
+
+# Trims one part. tester is a command prefix that takes these verbs:
+#   supply NAME VOLTS     sets VDD or VDDH
+#   pin NAME LEVEL        drives EN, CLK or TRIM0 to TRIM3 to 0 or 1 on the host rail (VDDH)
+#   settle SECONDS        waits
+#   measure IMON          returns the current into IMON, held at 0 V, in amperes
+# The part is left with the kept code on its TRIM pins. Returns {code current}.
+proc ::lisdra::trim_part {tester target {vdd 0.5} {vddh 1.2}} {
+    foreach {name volts} [list VDD $vdd VDDH $vddh] {
+        if {![is_number $volts] || $volts <= 0} {
+            error "$name must be a positive voltage, got '$volts'"
+        }
+    }
+
+    # POWER, CLOCK HELD, ENABLE
+    {*}$tester supply VDD $vdd
+    {*}$tester supply VDDH $vddh
+    {*}$tester pin CLK 0
+    {*}$tester pin EN 1
+
+    # SEARCH
+    lassign [trim_search [list ::lisdra::trim_reading $tester] $target] code current
+
+    # KEEP
+    trim_apply $tester $code
+    return [list $code $current]
+}
+
+proc ::lisdra::trim_apply {tester code} {
+    foreach pin {TRIM0 TRIM1 TRIM2 TRIM3} level [trim_bits $code] {
+        {*}$tester pin $pin $level
+    }
+}
+
+proc ::lisdra::trim_reading {tester code} {
+    variable trim_settle
+    trim_apply $tester $code
+    {*}$tester settle $trim_settle
+    {*}$tester measure IMON
+}
 
 # Steps the trim code from 0 to codes - 1, reads the monitor current of each through the command
 # prefix read_current (called with the code, returning amperes), and keeps the code whose current
