@@ -8,6 +8,7 @@ set channel [open [file join $root benches fixture.inc] r]
 regexp -line {^\.param i_rep = (\S+)n$} [read $channel] -> target_na
 close $channel
 set target [expr {$target_na * 1e-9}]
+set aperture 5e-6 ;# IMON is the mean over the last 5 us of each wait
 
 # DECK
 set channel [open $deck w]
@@ -19,20 +20,20 @@ puts $channel ".include [file join $root benches modulator.inc]"
 puts $channel ".end"
 close $channel
 
-# TESTER
+# NGSPICE
 set log [open [file join $folder trim.log] w]
-set tester [open [list |ngspice -p $deck 2>@1] r+]
-fconfigure $tester -buffering line
+set spice [open [list |ngspice -p $deck 2>@1] r+]
+fconfigure $spice -buffering line
 
 # Sends commands and returns what ngspice printed up to the marker.
 proc ask {commands} {
-    global tester log
+    global spice log
     foreach command $commands {
-        puts $tester $command
+        puts $spice $command
     }
-    puts $tester "echo END_OF_REPLY"
+    puts $spice "echo END_OF_REPLY"
     set reply {}
-    while {[gets $tester line] >= 0} {
+    while {[gets $spice line] >= 0} {
         puts $log $line
         if {[string match *END_OF_REPLY* $line] && ![string match *echo* $line]} {
             return $reply
@@ -54,39 +55,87 @@ proc reading {reply name} {
     error "no reading of $name"
 }
 
-proc apply_code {code} {
-    global env
-    set commands {}
-    foreach pin {0 1 2 3} bit [::lisdra::trim_bits $code] {
-        lappend commands "alter vtrim$pin dc = [expr {$bit * $env(SIGNOFF_VDDH)}]"
+# TESTER
+# The corner's header sets both supplies, so the tester only confirms the levels it is asked for.
+set corner_supply [dict create VDD $env(SIGNOFF_VDD) VDDH $env(SIGNOFF_VDDH)]
+set supply {}
+set settled {}
+
+proc tester {verb args} {
+    global corner_supply supply settled aperture
+    switch -- $verb {
+        supply {
+            lassign $args name volts
+            if {![dict exists $corner_supply $name]} {
+                error "tester has no supply $name"
+            }
+            if {abs($volts - [dict get $corner_supply $name]) > 1e-9} {
+                error "supply $name: the corner sets [dict get $corner_supply $name] V, the procedure asks for $volts V"
+            }
+            dict set supply $name $volts
+        }
+        pin {
+            lassign $args name level
+            if {$level ni {0 1}} {
+                error "pin $name: level '$level' is not 0 or 1"
+            }
+            if {![dict exists $supply VDDH]} {
+                error "pin $name driven before VDDH is set"
+            }
+            set volts [expr {$level * [dict get $supply VDDH]}]
+            switch -regexp -matchvar match -- $name {
+                {^TRIM([0-3])$} { set commands [list "alter vtrim[lindex $match 1] dc = $volts"] }
+                {^EN$} { set commands [list "alter @ven\[pulse\] = \[ $volts $volts 0 20n 20n 1 2 \]"] }
+                {^CLK$} { set commands [list "alter vclkgate dc = 0" "alter vclkhold dc = $volts"] }
+                default { error "tester has no pin $name" }
+            }
+            ask $commands
+            set settled {}
+        }
+        settle {
+            # Every wait is a transient from rest, because the macro's latches and pump leave
+            # the operating point without a solution.
+            set seconds [lindex $args 0]
+            if {![::lisdra::is_number $seconds] || $seconds <= $aperture} {
+                error "settle time '$seconds' is not a number above the ${aperture} s aperture"
+            }
+            ask [list [format "tran 20n %g 0 500n uic" $seconds]]
+            set settled $seconds
+        }
+        measure {
+            if {[lindex $args 0] ne "IMON"} {
+                error "tester cannot measure '[lindex $args 0]'"
+            }
+            if {$settled eq {}} {
+                error "IMON read without a wait since the last pin change"
+            }
+            set reply [ask [list "meas tran imon avg i(vimon) [window]" "print abs(imon)"]]
+            return [reading $reply abs\\(imon\\)]
+        }
+        default {
+            error "tester has no verb '$verb'"
+        }
     }
-    return $commands
 }
 
-# A short transient from rest stands in for the tester's settling time, because the macro's
-# latches and pump leave the operating point without a solution.
-set settle {"tran 20n 30u 0 500n uic" "meas tran imon avg i(vimon) from=25u to=30u"}
-
-proc read_imon {code} {
-    global settle
-    set reply [ask [concat [apply_code $code] $settle {"print abs(imon)"}]]
-    return [reading $reply abs\\(imon\\)]
+proc window {} {
+    global settled aperture
+    format "from=%g to=%g" [expr {$settled - $aperture}] $settled
 }
 
+# TRIM
 set failed [catch {
-    ask [list "alter @ven\[pulse\] = \[ $env(SIGNOFF_VDDH) $env(SIGNOFF_VDDH) 0 20n 20n 1 2 \]"]
-    lassign [::lisdra::trim_search read_imon $target] code current
-    set reply [ask [concat [apply_code $code] $settle {
-        "meas tran vdda avg v(xdut.vdda) from=25u to=30u"
-        "meas tran vddr avg v(xdut.vddr) from=25u to=30u"
-        "print vdda vddr"}]]
+    lassign [::lisdra::trim_part tester $target $env(SIGNOFF_VDD) $env(SIGNOFF_VDDH)] code current
+    tester settle $::lisdra::trim_settle
+    set reply [ask [list "meas tran vdda avg v(xdut.vdda) [window]" \
+        "meas tran vddr avg v(xdut.vddr) [window]" "print vdda vddr"]]
     set vdda [reading $reply vdda]
     set vddr [reading $reply vddr]
 } message]
-catch {puts $tester quit; close $tester}
+catch {puts $spice quit; close $spice}
 close $log
 if {$failed} {
-    puts stderr "trim search failed: $message"
+    puts stderr "trim procedure failed: $message"
     exit 1
 }
 
