@@ -1,9 +1,5 @@
 #!/usr/bin/env tclsh
-# The sinc3 decimator through the kit's stock OpenROAD flow (ORFS in $FLOW_HOME, ihp-sg13g2, flow/config.mk):
-# synthesis, floorplan, placement, CTS, routing and finishing. The routed block is then timed in OpenSTA at the slow
-# and the fast corner, one corner a session, on the flow's extracted parasitics with 5% derates.
-# Prints route_violations, slack_slow_ns, slack_fast_ns and area_um2. All output goes under $SIGNOFF_DIR
-# (build/flow for a hand run); any failed step or unread figure exits non-zero.
+# The sinc3 decimator through the stock OpenROAD flow, then timed at its slow and fast corners.
 package require json
 
 set root [file dirname [file dirname [file normalize [info script]]]]
@@ -45,8 +41,9 @@ proc number {value what} {
     return $value
 }
 
-# FLOW: run from the work folder, so that nothing lands in $FLOW_HOME; two threads, one job at a time.
-# A hand run into build/flow starts afresh too: make would otherwise keep results of an older configuration.
+# FLOW
+# It runs from the work folder, so nothing lands in $FLOW_HOME. A hand run into build/flow starts
+# afresh too, because make would otherwise keep the results of an older configuration.
 foreach folder {logs objects reports results} { file delete -force [file join $work $folder] }
 set log [file join $work flow.log]
 set make [list make -f [file join $flow_home Makefile] DESIGN_CONFIG=[file join $root flow config.mk] \
@@ -59,12 +56,13 @@ foreach file {6_final.odb 6_final.gds 6_final.v 6_final.spef} {
     if {![file exists [file join $results $file]]} { fail "the flow wrote no $file" }
 }
 
-# ROUTING: the detailed router's own count of DRC violations, from its metrics (a missing file or key fails)
+# ROUTING
 set route [read_json [file join $logs 5_2_route.json]]
 if {![dict exists $route detailedroute__route__drc_errors]} { fail "5_2_route.json has no detailedroute__route__drc_errors" }
 set violations [number [dict get $route detailedroute__route__drc_errors] route_violations]
 
-# TIMING: one OpenSTA session a corner, the committed SDC read once the tree is built (as signoff does)
+# TIMING
+# One OpenSTA session a corner, with the SDC read as once the tree is built.
 foreach corner {slow fast} lib {sg13g2_stdcell_slow_1p08V_125C.lib sg13g2_stdcell_fast_1p32V_m40C.lib} {
     set script [file join $work time_$corner.tcl]
     set channel [open $script w]
@@ -92,7 +90,8 @@ foreach corner {slow fast} lib {sg13g2_stdcell_slow_1p08V_125C.lib sg13g2_stdcel
     puts stderr "$corner: setup slack $setup ns, hold slack $hold ns"
 }
 
-# AREA: the die (core, power ring and margin), from the final DEF
+# DIE AREA
+# Core, power ring and margin, from the final DEF
 set channel [open [file join $results 6_final.def] r]
 set def [read $channel]
 close $channel
@@ -105,5 +104,4 @@ set area [expr {double($x1 - $x0) * ($y1 - $y0) / $dbu / $dbu}]
 puts "route_violations = $violations"
 puts [format "slack_slow_ns = %.4f" $slack(slow)]
 puts [format "slack_fast_ns = %.4f" $slack(fast)]
-# die area, um2
 puts [format "area_um2 = %.1f" $area]

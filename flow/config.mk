@@ -1,5 +1,4 @@
-# ORFS configuration of the sinc3 decimator on ihp-sg13g2, read by benches/flow.tcl
-# (make -f $FLOW_HOME/Makefile DESIGN_CONFIG=<this file>). Paths count from this folder.
+# paths count from this folder
 LISDRA_FLOW := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
 
 export DESIGN_NAME     = sinc3

@@ -1,6 +1,4 @@
-# sinc3 decimator: CLK at 128 kHz, times in ns, capacitances in pF (the Liberty's units).
-# Read by the ORFS flow (flow/config.mk) and by benches/flow.tcl's timing, once the tree is built
-# with ::clock_tree_built set to 1.
+# times in ns, capacitances in pF
 current_design sinc3
 
 set clk_period 7812.5
