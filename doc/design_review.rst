@@ -110,7 +110,7 @@ its bench or block is not built yet or because it was not run on the present cel
        CCM, so it cannot leak the differential state through X2. Small sinks on X1, driven
        from A3's output, carry the gate-tunnelling charge that arrives every cycle and the
        well ramp's charge at fast. On the extracted INT1 the wakeup deck reads a shrink of 0.760
-       (INT1) and 0.941 (INT2) a cycle at typical and 0.97 at slow (CI of 46258f8), short of
+       (INT1) and 0.941 (INT2) a cycle at typical and 0.97 at slow (CI of 587489f), short of
        2x a cycle; INT2's
        passive CMFB cannot go below 0.5 (design notes, common-mode shrink a cycle).
      - Run: int1 prints out_cm_mv and aeff_db with the loop in place; dc and wakeup print

@@ -22,10 +22,10 @@ away.
 
 ## Results
 
-Figures marked "46258f8" come from the clean-clone CI run of that commit (`.ci/run` with an empty
+Figures marked "587489f" come from the clean-clone CI run of that commit (`.ci/run` with an empty
 HOME), which ended SIGNOFF OPEN on both configurations: `signoff run` on signoff/lisdra.toml (the
 whole macro with INT1 as the merged extraction of its drawing, the other blocks as schematics
-with estimated wire loads) and on signoff/cds_integrator.toml. The commits after 46258f8 change
+with estimated wire loads) and on signoff/cds_integrator.toml. The commits after 587489f change
 only this file, the design notes, the design review table and the reasons written in
 signoff/pending. The real-number
 model and the decimator are not built yet. signoff/pending lists every row that is not met, with
@@ -37,29 +37,29 @@ keeps (3, 10 and 1).
 
 | row | limit | view | typical | slow | fast | state |
 |---|---|---|---|---|---|---|
-| dc_accuracy, +1/2 of full scale | <= 2% of FS | drawn INT1 | 0.0962% (46258f8) | 1.8269% (46258f8) | 0.2404% (46258f8) | met |
-| dc_negative, -3/4 of full scale | <= 2% of FS | drawn INT1 | 0.1923% (46258f8) | | | met |
-| wakeup | <= 16 cycles | drawn INT1 | 3 (46258f8) | 2 (46258f8) | not settled, common modes 30.2 and 25.9 mV from VINV (46258f8) | open |
-| startup | <= 16 cycles | drawn INT1 | 3 (46258f8) | 3 (46258f8) | not settled, 16.6 and 13.6 mV at the end (46258f8) | open |
-| power | <= 1.0 uW | drawn INT1 | 0.787 uW (46258f8) | | | met |
-| powerdown | <= 20 nA | drawn INT1 | | | 5.90 nA (46258f8) | met |
-| int1_gain | >= 60 dB | drawn INT1, merged extraction | 60.25 dB (46258f8) | 41.96 dB (46258f8) | 42.30 dB (46258f8) | open |
-| int1_gain_mismatch, 10 samples | >= 60 dB | drawn INT1 | 20.0 to 53.2 dB (46258f8) | | | open |
-| stability | >= 45 degrees | drawn INT1 | 90.64 (46258f8) | 90.77 (46258f8) | 90.84 (46258f8) | met |
-| replica_current | <= 30% | schematic | 7.11% (code 3, 46258f8) | 2.73% (code 10, 46258f8) | 7.93% (code 1, 46258f8) | met |
-| replica_mismatch, 10 samples | <= 30% | schematic | 6.3 to 8.0% (46258f8) | | | met |
-| INT1 drawn: DRC, LVS, extraction | zero errors, match | layout | | | | met (46258f8) |
+| dc_accuracy, +1/2 of full scale | <= 2% of FS | drawn INT1 | 0.0962% (587489f) | 1.8269% (587489f) | 0.2404% (587489f) | met |
+| dc_negative, -3/4 of full scale | <= 2% of FS | drawn INT1 | 0.1923% (587489f) | | | met |
+| wakeup | <= 16 cycles | drawn INT1 | 3 (587489f) | 2 (587489f) | not settled, common modes 30.2 and 25.9 mV from VINV (587489f) | open |
+| startup | <= 16 cycles | drawn INT1 | 3 (587489f) | 3 (587489f) | not settled, 16.6 and 13.6 mV at the end (587489f) | open |
+| power | <= 1.0 uW | drawn INT1 | 0.787 uW (587489f) | | | met |
+| powerdown | <= 20 nA | drawn INT1 | | | 5.90 nA (587489f) | met |
+| int1_gain | >= 60 dB | drawn INT1, merged extraction | 60.25 dB (587489f) | 41.96 dB (587489f) | 42.30 dB (587489f) | open |
+| int1_gain_mismatch, 10 samples | >= 60 dB | drawn INT1 | 20.0 to 53.2 dB (587489f) | | | open |
+| stability | >= 45 degrees | drawn INT1 | 90.64 (587489f) | 90.77 (587489f) | 90.84 (587489f) | met |
+| replica_current | <= 30% | schematic | 7.11% (code 3, 587489f) | 2.73% (code 10, 587489f) | 7.93% (code 1, 587489f) | met |
+| replica_mismatch, 10 samples | <= 30% | schematic | 6.3 to 8.0% (587489f) | | | met |
+| INT1 drawn: DRC, LVS, extraction | zero errors, match | layout | | | | met (587489f) |
 | sndr, model_agreement | | model | not built | | | open |
 | decimator rows | | | not built | | | open |
 
 The wakeup deck also prints each common-mode loop's shrink a cycle, against the plan's 2x
-(0.5): INT1 0.760 and INT2 0.941 at typical, 0.972 and 0.964 at slow (46258f8), which
+(0.5): INT1 0.760 and INT2 0.941 at typical, 0.972 and 0.964 at slow (587489f), which
 signoff/pending holds. On the schematic of the cells of 13333cd (development runs) int1 read
 65.7, 50.3 and 38.0 dB, the wakeup deck closed in 3, 2 and 8 cycles and startup at fast in 9; the
 drawn INT1's extra wiring on X2 (0.42 pF a side) slows A2 and costs about 5 dB at typical. The
 comparator offset (3 sigma 7.4 to 8.4 mV over 10 samples) is from `make offsets` on the cells of
 486a39b. INT2's loaded gain at +-35 mV a side reads 34.50, 36.59 and 26.68 dB at typical, slow
-and fast with its 0.5 um PMOS (int2_gain deck, development runs of the cells of 519470f).
+and fast with its 0.5 um PMOS (int2_gain deck, development runs of the cells of 19adc30).
 doc/crossings.md gives each block's shortest bench at the crossings of the ranges.
 
 ## Commands
@@ -133,7 +133,7 @@ reads the IMON current after it settles, and keeps the code nearest 160 nA (scri
 ## Run time
 
 On this machine's 8 cores, with both configurations running side by side (clean-clone CI of
-46258f8):
+587489f):
 
 | run | time |
 |---|---|
@@ -148,14 +148,13 @@ On this machine's 8 cores, with both configurations running side by side (clean-
 | trim search opening every deck | about 3 s |
 | stability, powerdown | under 1 min each |
 | whole CI run, commit 325c4a4 | 56 min wall, 340 CPU-min |
-| whole CI run, commit ffff9ca | 42.1 min wall, about 316 CPU-min |
-| whole CI run, commit 46258f8 | 46.7 min wall, 355 CPU-min |
+| whole CI run, commit 587489f | 44.7 min wall, 298 CPU-min |
 
 The per-run figures are wall times from the run folders' timestamps, with every bench of both
 configurations sharing the 8 cores, so each is an upper bound on its CPU time. The whole run's
 CPU time is the machine's user, nice and system time over the run, with nothing else running.
 The run misses the 30-minute and 200 CPU-minute aims. The dc decks set its length; their steps
-are held to 20 ns since 0dcd546 (design notes, whole-macro transients that stop), which costs
+are held to 20 ns since 6506cf3 (design notes, whole-macro transients that stop), which costs
 about 4 to 11% more CPU a cycle. The run has not been timed on a 2-core machine.
 
 ## Layout of the repository

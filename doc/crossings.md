@@ -23,8 +23,8 @@ so it ran there (`--at vdd=0.5 --at temp=27`) with each crossing's process, pass
 Every figure below comes from `signoff sim crossings/sweep.toml BENCH --corner CROSSING
 --samples 0` on the schematic, in a clone of the tree at the commit named here. The comparator,
 level shifter, DAC, clock generator, header, trim, stability and booster decks ran last at
-0842f49 (complementary input switches, the booster's VDDH shifters with 3 um pull-downs, the trim
-search on its own circuit). The int1 and wakeup decks were started at 0842f49 too, but were
+054532f (complementary input switches, the booster's VDDH shifters with 3 um pull-downs, the trim
+search on its own circuit). The int1 and wakeup decks were started at 054532f too, but were
 stopped unfinished when the machine was needed for other runs, except int1 at
 ss_mos_bcs_passives, which stopped on "timestep too small" at 3.2 us. Their figures below are
 the older ones: the wakeup deck at 9d55178 (common-mode loop in, comparator latch estimates
@@ -40,7 +40,7 @@ still 1 fF, no rshunt) and the int1 deck at b1410a4, both before the tunnelling 
 | header and replica, trim | code, replica error | 10, 2.7% | 1, 10.8% | 1, 7.9% | 10, 2.7% | 1, 7.9% |
 | booster, booster_block | VBOOST (V), ripple, cycles to settle | 0.743, 15.4%, 2 | 0.761, 7.2%, 3 | 0.761, 7.2%, 3 | 0.725, 17.5%, 2 | not finished |
 | amplifiers, stability | worst phase margin (degrees) | 90.8 | 92.7 | 93.7 | 90.8 | 90.5 |
-| INT1, int1 | A_eff (dB), output common mode (mV) | 43.7, -5.1 | 17.2, -67.5 | 16.3, -73.4 | 45.4, -5.1; at 0842f49 stopped at 3.2 us | 18.4, -73.9 |
+| INT1, int1 | A_eff (dB), output common mode (mV) | 43.7, -5.1 | 17.2, -67.5 | 16.3, -73.4 | 45.4, -5.1; at 054532f stopped at 3.2 us | 18.4, -73.9 |
 | whole macro, wakeup | INT1 and INT2 common mode (mV) | -8.3, -4.7 | -68.2, -58.7 | stopped at 51.8 us | -9.1, -5.7 | not settled |
 
 The comparator block deck reads the decision time at five input common modes from 100 to

@@ -172,7 +172,7 @@ plan reading asks for. A lower well voltage would trade VDDA for a higher trip p
 not tried.
 
 INT2's PMOS were then made longer, which raises their output resistance where the NMOS side has
-run out of headroom. The int2_gain deck at fast, on development copies of the cells of 8d0eac0
+run out of headroom. The int2_gain deck at fast, on development copies of the cells of 054532f
 with only INT2's amplifier changed (loaded gain at +-35 mV a side; 25.88 dB before):
 
 | INT2's inverter | fast (dB) |
@@ -189,7 +189,7 @@ in the table, with less gate area than the 16.7/0.5 um PMOS. The same deck reads
 typical and 36.59 dB at slow (35.59 dB before at slow; on the unchanged cells the deck's operating point at +35 mV did
 not converge at typical, which was not traced). With the conversion's 20 ns steps the dc deck
 read 0.0962%, 1.8269% and 0.2404% at typical, slow and fast with the change, the same to four
-digits as without it (development runs of 8d0eac0 with both changes, and with the step limit
+digits as without it (development runs of 054532f with both changes, and with the step limit
 alone). With 50 ns steps it had read 0.0962%, 1.9231% and 0.2404%, and the unchanged cells
 stopped at slow (whole-macro transients that stop).
 
@@ -251,7 +251,7 @@ attempts so far, each with the figure it gave at fast (the sections above hold t
    24.0 mV at cycle 32, still outside the window. Not kept.
 
 The difference between the schematic and the drawing at fast was not traced. The wiring on X2
-(0.42 pF a side) and the sinks' drawn junctions are the first suspects. In the clean-clone CI of ffff9ca the
+(0.42 pF a side) and the sinks' drawn junctions are the first suspects. In a clean-clone CI of a tree with the same cells that was not kept in the history, the
 wakeup deck at fast ended with the common modes 32 and 34 mV from VINV and the startup deck at
 16.5 and 19.8 mV, in both without the settled cycles the count needs. Typical and slow closed
 in 2 to 3 cycles in both decks.
@@ -319,7 +319,7 @@ difference between the two netlists that we know of; the 1.6 dB was not traced f
 ## Booster ripple
 
 The plan allows 2% of ripple on VBOOST; the booster block deck reads 5.62%, 15.34% and 6.70% at
-typical, slow and fast (development runs of 0842f49). A saved waveform at typical shows where it goes: the phase drivers' own
+typical, slow and fast (development runs of 054532f). A saved waveform at typical shows where it goes: the phase drivers' own
 load (P1B and P1EB, 50 fF) takes about 17 mV out of the 3 pF reservoir, and the output switch
 turns on together with the bottom plate, so VBOOST flows back into a top that is still rising.
 Three attempts, each in the block deck at the three corners:
@@ -493,23 +493,24 @@ non-overlap gap of 8 ns at fast.
   before the stop show the comparator's latch nodes regenerating while VDD ramps through about
   0.35 V. Alone, the same deck ran through with method = trap or with the default trtol = 7, but
   trtol = 7 in the startup deck stopped the slow deck at 9.2 us, so neither was adopted. The same deck then
-  ran through at typical in the clean-clone CI of ffff9ca (3 cycles), with the same cells; what
+  ran through at typical in a clean-clone CI of a tree with the same cells that was not kept in
+  the history (3 cycles); what
   differs between that run and the development run was not found.
 
 - The slow dc deck stopped with "timestep too small" at 333.94 us, the 43rd cycle, in the
-  clean-clone CI of 347b643 and again in a development run of 8d0eac0 on this machine (the CI of
-  ffff9ca, with the same cells, ran through). Every node saved from 333.8 us on shows the
+  clean-clone CI of a tree not kept in the history and again in a development run of the cells of
+  054532f on this machine (another clean-clone CI with the same cells ran through). Every node saved from 333.8 us on shows the
   comparator's latch regenerating (LN 0.21 to 0.26 V, LP 0.15 to 0.135 V) while P1EB rises, and
   no node outside its rails. From that point no step was accepted down to 6e-20 s, with
   itl4 = 30 or 100, or with gmin = 1e-13, so more Newton iterations do not help; our reading is
   that a device evaluation returned NaN there, as in the stops above, but that was not traced.
   Fix: the conversion transient's steps are held to 20 ns instead of 50 ns (benches/convert.inc).
   The slow deck then ran its 150 cycles (1.8269%), and typical, fast and dc_negative read 0.0962%,
-  0.2404% and 0.0962% (development runs of 8d0eac0 with that change). They took 12.18, 13.91
+  0.2404% and 0.0962% (development runs of 054532f with that change). They took 12.18, 13.91
   and 11.48 CPU-s a cycle at typical, slow and fast, against 11.69, 12.53 and 10.86 for 50 ns
   runs of the same machine load with INT2's longer PMOS (inverter gain at the fast corner),
   so about 4 to 11% more. The step limit changes the path of the transient and is not shown to remove the cause.
-- The clean-clone CI of d7205e9, which carries that step limit, stopped the slow dc deck again,
+- A clean-clone CI of a tree that carried that step limit (not kept in the history) stopped the slow dc deck again,
   at 5.50 us, near the first strobes, where the slow deck had stopped before (above). Its
   extraction differed from the development runs' in one value only, 35.27566f against 35.27567f
   for C189 (OUTP to X2N), so Magic's extraction is not repeatable in the last digit either.
@@ -581,7 +582,7 @@ takes the mean of both and their difference cancels over a cycle. Each sink's dr
 two X1 through a 0.15/0.13 um NMOS gated by P1B and another gated by P2B (four switches, two
 nodes). It was tried first on the schematic, with
 the int1 bench at typical over its 10 fixed-seed samples, beside the unchanged schematic in the
-same runs (development clones of 0842f49; INT1's own draws pair one to one, because the switches
+same runs (development clones of 054532f; INT1's own draws pair one to one, because the switches
 come after every other INT1 device):
 
 | sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
@@ -608,7 +609,7 @@ The plan asks each common-mode loop to shrink its error at least 2x a cycle. The
 now prints int1_cm_shrink and int2_cm_shrink: the mean ratio of one cycle's common-mode error
 to the last, from the largest error after the booster has settled down to the first cycle
 under 2 mV (or to the last cycle). Development runs of `signoff sim ... wakeup` on the working
-tree of 8d0eac0 with that measurement, merged extraction of INT1:
+tree of 054532f with that measurement, merged extraction of INT1:
 
 | corner | INT1 | INT2 |
 |---|---|---|
@@ -643,7 +644,7 @@ Three attempts, none kept (development runs of the wakeup deck, same tree):
    did almost nothing on the extraction, so the wiring above is not the whole cause either.
 
 With INT2's PMOS made 0.5 um long (inverter gain at the fast corner), the clean-clone CI of
-46258f8 read 0.760 (INT1) and 0.941 (INT2) at typical and 0.972 and 0.964 at slow: INT2's error
+587489f read 0.760 (INT1) and 0.941 (INT2) at typical and 0.972 and 0.964 at slow: INT2's error
 now falls more slowly than before the change (0.783), which was not traced.
 
 The row stays pending with these figures. The next steps are a loop whose gain does not rest on
