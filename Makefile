@@ -1,7 +1,7 @@
 SIGNOFF ?= signoff
 CONFIG := signoff/lisdra.toml
 
-.PHONY: all test unit signoff convert lock clean crossings layout layout-png int1-slope offsets
+.PHONY: all test unit signoff convert lock clean crossings layout layout-png int1-slope offsets plots
 
 all: test
 
@@ -24,6 +24,11 @@ build/layout/int1.spice: build/layout/int1.gds layout/extract.tcl
 # the picture in doc/
 layout-png: build/layout/int1.gds
 	$(PYTHON_EXE) scripts/layout_png.py build/layout/int1.gds doc/int1_layout.png 1200
+
+# the model's spectrum and the weighted-mean error in doc/, from a finished sign-off run
+RUN ?= build/signoff/lisdra
+plots:
+	tclsh scripts/plots.tcl $(RUN) "$(RUN_LABEL)"
 
 # the copied limits must equal the locked ones
 lock:
