@@ -48,7 +48,7 @@ its bench or block is not built yet or because it was not run on the present cel
      - medium
      - The SNDR budget closed only at 66.2 dB with INT2 at 20 dB and the third harmonic in band.
      - INT2 loaded gain >= 26 dB; the model is judged at bin 79 of 2^16.
-     - Model bench: not yet run (model not built).
+     - run: model at every corner (README)
    * - R6
      - medium
      - The INT1 settling budget ignored the real loads and the inverters' own capacitance.
@@ -188,7 +188,8 @@ A second reading of the plan raised four more cases.
        22-bit output to negative full scale.
      - The decimator saturates +2^21 to 2^21 - 1, and its bench gets constant-one and
        constant-zero streams.
-     - not built yet (decimator pending)
+     - run: decimator bench, cases ones and zeros (README); the planted fault
+       sinc3_saturation_dropped takes the saturation out
    * - S3
      - The allowed 30 mV comparator offset moves INT2 by 15 mV a side, past the swing over which
        its gain is specified.
@@ -196,11 +197,13 @@ A second reading of the plan raised four more cases.
        and 7.4 mV at typical, slow and fast, under 15 mV. INT2's PMOS are 0.5 um long, and
        int2_gain reads 34.50, 36.59 and 26.68 dB at +-35 mV a side at typical, slow and fast
        (development runs; 25.88 dB at fast with 0.3 um). The offset was not run again on the
-       present cells. Feeding that gain to the model waits for the model.
-     - run at every corner; the model's part stays listed in signoff/pending
+       present cells. The model bench gives the model INT2's worst loaded gain over +-35 mV
+       from the int2_gain deck at each corner, and prints sndr_offset_db with the 15 mV budget
+       applied at the comparator.
+     - run: model at every corner (README)
    * - S4
      - A valid strobe every 128 clocks from reset marks the first two sinc3 words, which are
        still filling, as valid.
      - valid stays low until three full windows after reset release; reset is held until 16
        clocks after EN rises; the bench checks the first valid word.
-     - not built yet (decimator pending)
+     - run: decimator bench, case first_valid and every case's first strobe (README)

@@ -650,3 +650,18 @@ now falls more slowly than before the change (0.783), which was not traced.
 The row stays pending with these figures. The next steps are a loop whose gain does not rest on
 one unit capacitor against its wiring, CMSUM routed away from SENSEBOTN and CONTROL, and, for
 INT2, an active loop like INT1's instead of the passive one.
+
+## The model's planted fault
+
+The model takes INT1's retention and A2's settling, INT2's loaded gain, the comparator's offset
+and the noise estimate from block decks, so a planted slip must move one of those far enough to
+take SNDR under 66 dB at one corner at least. With INT2 at 26.68 dB the model reads 68.87 dB at
+fast, and the model alone, with the typical corner's other figures, loses 66 dB near 17 dB of
+INT2 gain. Three slips were run at fast on development copies of the cells of 19adc30 (model bench):
+- The unit inverter's NMOS typed 0.2 um long. signoff then refuses the extracted INT1, whose
+  A1 and A2 no longer match the schematic, so no model figure is made. Not kept as the fault,
+  because it tests the extraction check and not the model.
+- INT2's PMOS at 0.13 um instead of 0.5 um: INT2 at 20.86 dB and SNDR 67.13 dB, still met.
+- The bias inverter's PMOS typed 2 um wide instead of 20 um: VINV falls under the amplifiers'
+  trip point, INT2 reads 17.30 dB and SNDR 65.33 dB. This is the planted fault
+  bias_pmos_narrow. Its margin is 0.67 dB at fast.
