@@ -80,17 +80,39 @@ Other targets, outside CI:
 |---|---|
 | `make layout` | draws INT1 with Magic into build/layout/ and extracts it with parallel fingers merged (a few seconds) |
 | `make layout-png` | redraws doc/int1_layout.png from that GDS with KLayout |
+| `make plots` | redraws doc/model_spectrum.png and doc/dc_error.png with gnuplot from a finished run (RUN, by default build/signoff/lisdra) |
 | `make int1-slope` | the int1 bench at typical with a second trim code, for the slope of A_eff against A2's gain |
 | `make offsets` | comparator offset over 10 fixed-seed samples and INT2's loaded gain, at each corner |
 | `make crossings` | each block's shortest bench at the five crossings of doc/crossings.md (use -j) |
 
+scripts/results_table.tcl writes the datasheet's results table from a run's values, and
+scripts/area_estimate.tcl the area of the blocks that are not drawn.
+
 ## Tools
 
 The project needs ngspice 45 with the kit's PSP models (OSDI), the IHP SG13G2 kit under $PDK_ROOT,
-Magic with the kit's technology, tclsh with tcltest, and `signoff`, the project's sign-off
-command. Only a last line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means
-that everything that failed stands in signoff/pending. The layout picture uses KLayout's Python
-module ($PYTHON_EXE), because KLayout has no Tcl interface; it is not part of CI.
+Magic with the kit's technology, tclsh with tcltest and tcllib, Icarus Verilog 13 for the model
+and the decimator's benches, OpenROAD-flow-scripts under $FLOW_HOME with Yosys, OpenROAD and
+OpenSTA for the decimator's flow, and `signoff`, the project's sign-off command. Only a last line
+of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that everything that failed
+stands in signoff/pending. The plots use gnuplot and the layout picture KLayout's Python module
+($PYTHON_EXE), because KLayout has no Tcl interface; neither is part of CI.
+
+## The model and the decimator
+
+model/lisdra.sv is the loop as difference equations in real-number SystemVerilog, one update a
+clock cycle. The model bench (benches/model.tcl) runs the int1, int2_gain, comparator offset and
+noise decks at its corner, turns their figures into the model's parameters
+(scripts/model_parameters.tcl), runs the model in Icarus on a -2 dBFS tone at bin 79 of 2^16
+samples and measures SNDR with scripts/sndr.tcl. The dc bench runs the same decks beside its
+conversion and the model on the same input and window. The noise is an estimate from .noise,
+because ngspice has no periodic noise analysis and its devices are silent in a transient.
+
+rtl/sinc3.sv is the sinc3 decimator. rtl/sinc3_tb.sv checks it word by word against a direct
+convolution of the model's bitstream and of fixed streams, and rtl/sinc3_reset_tb.sv counts
+unknown outputs after reset. benches/flow.tcl takes it through the kit's stock OpenROAD flow
+(configuration in flow/) and times the routed block at the slow and fast corners with a 5%
+derate. doc/datasheet.md gives its ports and reset rule.
 
 ## The drawn first integrator
 
@@ -114,21 +136,8 @@ times slower.
 
 ## Pins
 
-| pin | direction | domain | function |
-|---|---|---|---|
-| VDD | supply | 0.45 to 0.55 V | harvester rail |
-| VDDH | supply | 1.08 to 1.32 V | host digital rail |
-| VSS | ground | | common ground |
-| VINP, VINN | input | analog | differential input, common mode VDD/2 |
-| VREFP, VREFN | input | analog | references, VREFP - VREFN = 0.4 V, common mode VDD/2 |
-| CLK | input | VDDH | 128 kHz, 50% duty, high is phase 1; held at either level in power-down |
-| EN | input | VDDH | high converts, low powers down |
-| TRIM0 to TRIM3 | input | VDDH | bias trim code, kept from the trim search at 0.5 V and 27 C |
-| DOUT | output | VDDH | bitstream, valid at the next rising edge of CLK |
-| IMON | output | analog | replica current; held at 0 V by the tester, tied to VSS in use |
-
-The trim search steps TRIM from 0 to 15 at 0.5 V and 27 C with EN high and the clock stopped,
-reads the IMON current after it settles, and keeps the code nearest 160 nA (scripts/trim.tcl).
+doc/datasheet.md gives the pins, the operating conditions, power-down and wake-up, the
+decimator's interface and the area, and doc/trim.md the trim sequence.
 
 ## Run time
 
@@ -163,12 +172,15 @@ about 4 to 11% more CPU a cycle. The run has not been timed on a 2-core machine.
 |---|---|
 | cells/ | one SPICE subcircuit a block, and the top lisdra.spice |
 | layout/ | the Magic scripts that draw INT1 and extract it for the whole-modulator benches |
+| model/ | the real-number model and its testbench |
+| rtl/ | the sinc3 decimator and its two testbenches |
+| flow/ | the OpenROAD flow's configuration and constraints for the decimator |
 | crossings/ | the configuration of the crossings run by `make crossings` |
 | benches/ | sign-off decks, the fixture and trim search they include, the Tcl command benches, and block decks in blocks/ |
-| scripts/ | Tcl measurements (trim search, triangular-weighted mean, wake-up count, waveform sampling), the clock wave generator and the layout picture |
+| scripts/ | Tcl: trim procedure, SNDR, triangular-weighted mean, wake-up count, waveform sampling, model parameters, the clock wave generator, datasheet tables and plots, and the layout picture |
 | signoff/ | the configurations (lisdra, cds_integrator), the copied limits and the pending list |
-| tests/ | tcltest cases, and the planted faults in faults/ |
-| doc/ | design review table, design notes, crossings and the layout picture |
+| tests/ | tcltest cases, their inputs in cases/, and the planted faults in faults/ |
+| doc/ | datasheet, trim sequence, design review table, design notes, crossings and the plots |
 
 The block decks in benches/blocks/ are listed in the configuration as `*_block` benches that no
 row reads, so they run only by hand, for example
