@@ -78,11 +78,13 @@ proc ::lisdra::run_decks {runs} {
 }
 
 # BLOCK FIGURES
-# INT1, INT2 and the comparator side by side, then the noise deck at INT1's own levels.
+# INT1's two decks, INT2 and the comparator side by side, then the noise deck at INT1's own
+# levels.
 proc ::lisdra::block_figures {folder} {
     set runs {}
     foreach {name template} {
         int1 benches/int1.sp
+        transfer benches/int1_transfer.sp
         int2 benches/int2_gain.sp
         comparator benches/blocks/comparator_offset.sp
     } {
@@ -112,6 +114,7 @@ proc ::lisdra::model_figures {figures} {
     set wanted {
         retention    int1 retention
         tau_a2_us    int1 tau_a2_phase1_us
+        int1_error_mv transfer int1_error_mv
         int2_gain_db int2 int2_gain_db
         offset_mv    comparator offset_abs_mv
         noise_estimate_uv noise input_noise_estimate_uv

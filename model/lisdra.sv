@@ -12,6 +12,7 @@ module lisdra_model (
     real a1     = 1.0 / 32.0;  // Cs/CF, input and reference alike
     real gain1  = 1.0;         // INT1 charge transferred a cycle, of a1
     real leak1  = 0.0;         // INT1 state lost a cycle, a1/A_eff
+    real error1 = 0.0;         // INT1 error referred to its input at +1/2 of full scale, V
     real c1     = 0.5;         // C_S2A/CF2
     real a2     = 1.0 / 32.0;  // C_S2B/CF2
     real gain2  = 1.0;         // INT2 charge transferred a cycle
@@ -25,6 +26,7 @@ module lisdra_model (
         void'($value$plusargs("a1=%f", a1));
         void'($value$plusargs("gain1=%f", gain1));
         void'($value$plusargs("leak1=%f", leak1));
+        void'($value$plusargs("error1=%f", error1));
         void'($value$plusargs("c1=%f", c1));
         void'($value$plusargs("a2=%f", a2));
         void'($value$plusargs("gain2=%f", gain2));
@@ -57,7 +59,7 @@ module lisdra_model (
         end else begin
             v = (x2 + offset >= 0.0) ? 1.0 : -1.0;
             dout <= (v > 0.0);
-            sampled = vin + noise * normal();
+            sampled = vin + error1 + noise * normal();
             x2 = (1.0 - leak2) * x2 + gain2 * (c1 * x1 - a2 * v * vref);
             x1 = (1.0 - leak1) * x1 + gain1 * a1 * (sampled - v * vref);
         end

@@ -32,6 +32,7 @@ proc ::lisdra::settled_fraction {tau_us window_us} {
 
 # The model's plusargs from a dictionary of block figures:
 #   retention, tau_a2_us   INT1 (int1 bench)
+#   int1_error_mv          INT1's input-referred error at +1/2 of full scale (int1_transfer bench)
 #   int2_gain_db           INT2's loaded gain over its swing (int2_gain bench)
 #   offset_mv              comparator offset (comparator offset bench)
 #   noise_estimate_uv      input-referred noise a sample (noise bench), an estimate
@@ -39,7 +40,7 @@ proc ::lisdra::settled_fraction {tau_us window_us} {
 # The int1 bench prints no tau_a2_us where A2's tail is under its fit's floor within the first
 # samples, and INT1's transfer is then taken as complete.
 proc ::lisdra::model_plusargs {figures int2_ratio window_us} {
-    foreach name {retention tau_a2_us int2_gain_db offset_mv noise_estimate_uv} {
+    foreach name {retention tau_a2_us int1_error_mv int2_gain_db offset_mv noise_estimate_uv} {
         if {![dict exists $figures $name]} {
             if {$name eq "tau_a2_us"} {
                 continue
@@ -58,6 +59,7 @@ proc ::lisdra::model_plusargs {figures int2_ratio window_us} {
     return [list \
         gain1=[format %.6g $gain1] \
         leak1=[format %.6g [expr {1.0 - [dict get $figures retention]}]] \
+        error1=[format %.6g [expr {1e-3 * [dict get $figures int1_error_mv]}]] \
         gain2=[format %.6g $gain2] \
         leak2=[format %.6g $leak2] \
         offset=[format %.6g [expr {1e-3 * [dict get $figures offset_mv]}]] \

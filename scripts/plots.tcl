@@ -49,13 +49,13 @@ plot "$data" using 1:2 with lines notitle
 set channel [open [file join $model_folder command.log] r]
 set plusargs {}
 foreach line [split [read $channel] \n] {
-    if {[regexp {^model_(gain1|leak1|gain2|leak2|offset|noise) = (\S+)$} $line -> name value]} {
+    if {[regexp {^model_(gain1|leak1|error1|gain2|leak2|offset|noise) = (\S+)$} $line -> name value]} {
         lappend plusargs $name=$value
     }
 }
 close $channel
-if {[llength $plusargs] != 6} {
-    error "the model run at typical printed [llength $plusargs] of its 6 parameters"
+if {[llength $plusargs] != 7} {
+    error "the model run at typical printed [llength $plusargs] of its 7 parameters"
 }
 set data [file join $work dc_model.dat]
 set channel [open $data w]

@@ -25,26 +25,26 @@ test model-1.5 {settled share is not window over tau swapped} {
 } 0.283469
 
 test model-2.1 {plusargs from block figures} {
-    ::lisdra::model_plusargs {retention 0.99999 tau_a2_us 0.5 int2_gain_db 20
+    ::lisdra::model_plusargs {retention 0.99999 tau_a2_us 0.5 int1_error_mv 4.5 int2_gain_db 20
         offset_mv 2.5 noise_estimate_uv 660} 0.5 3.0
-} {gain1=0.997521 leak1=1e-05 gain2=0.869565 leak2=0.0434783 offset=0.0025 noise=0.00066}
+} {gain1=0.997521 leak1=1e-05 error1=0.0045 gain2=0.869565 leak2=0.0434783 offset=0.0025 noise=0.00066}
 
 test model-2.2 {a state that grows gives a negative leak} {
-    lindex [::lisdra::model_plusargs {retention 1.0002 tau_a2_us 0.5 int2_gain_db 20
+    lindex [::lisdra::model_plusargs {retention 1.0002 tau_a2_us 0.5 int1_error_mv 0 int2_gain_db 20
         offset_mv 0 noise_estimate_uv 660} 0.5 3.0] 1
 } leak1=-0.0002
 
 test model-2.3 {without A2's time constant the transfer is complete} {
-    lindex [::lisdra::model_plusargs {retention 0.99999 int2_gain_db 20
+    lindex [::lisdra::model_plusargs {retention 0.99999 int1_error_mv 0 int2_gain_db 20
         offset_mv 0 noise_estimate_uv 660} 0.5 3.0] 0
 } gain1=1
 
 test model-3.1 {a missing figure fails} -body {
-    ::lisdra::model_plusargs {retention 0.99999 tau_a2_us 0.5 int2_gain_db 20 offset_mv 2.5} 0.5 3.0
+    ::lisdra::model_plusargs {retention 0.99999 tau_a2_us 0.5 int1_error_mv 4.5 int2_gain_db 20 offset_mv 2.5} 0.5 3.0
 } -returnCodes error -result {no figure noise_estimate_uv for the model}
 
 test model-3.2 {a garbled figure fails} -body {
-    ::lisdra::model_plusargs {retention 0.99999 tau_a2_us 0.5 int2_gain_db 2O
+    ::lisdra::model_plusargs {retention 0.99999 tau_a2_us 0.5 int1_error_mv 0 int2_gain_db 2O
         offset_mv 2.5 noise_estimate_uv 660} 0.5 3.0
 } -returnCodes error -result {figure int2_gain_db '2O' is not a number}
 
