@@ -37,7 +37,7 @@ proc ::lisdra::block_deck {template path {values {}}} {
 }
 
 # Runs ngspice on each deck of a {name deck} list side by side, one thread each, and returns
-# a dictionary of every "name = number" line by deck name. Any deck that fails stops all.
+# a dictionary of every "name = number" line by deck name. Any deck that fails stops the bench.
 proc ::lisdra::run_decks {runs} {
     set pending {}
     foreach {name deck} $runs {
@@ -78,10 +78,10 @@ proc ::lisdra::run_decks {runs} {
 }
 
 # BLOCK FIGURES
-# INT1's two decks, INT2 and the comparator side by side, then the noise deck at INT1's own
-# levels.
+# One deck at a time, because CI runs every bench at once and the dc bench runs these beside its
+# conversion. The noise deck runs last, at INT1's own levels.
 proc ::lisdra::block_figures {folder} {
-    set runs {}
+    set figures {}
     foreach {name template} {
         int1 benches/int1.sp
         transfer benches/int1_transfer.sp
@@ -91,9 +91,8 @@ proc ::lisdra::block_figures {folder} {
         file mkdir [file join $folder $name]
         set deck [file join $folder $name $name.sp]
         block_deck $template $deck
-        lappend runs $name $deck
+        set figures [dict merge $figures [run_decks [list $name $deck]]]
     }
-    set figures [run_decks $runs]
 
     set int1 [dict get $figures int1]
     foreach name {vdda well vinv vboost} {
