@@ -668,23 +668,26 @@ INT2 gain. Three slips were run at fast on development copies of the cells of 19
 
 ## Model agreement at the slow corner
 
-The dc bench's model meets the transistors within 0.096% of full scale at typical and 0.24% at
-fast, but at slow the transistors read a weighted mean of 0.51827 (1.83% high) against the
-model's 0.49952, 1.87% apart (development runs of 587489f's cells, dc bench at each corner). The
-model's block figures at slow are A2's settling (0.965 of the charge transferred, tau 1.08 us),
-INT1's retention (1.0003, a slowly growing state), INT2 at 36.6 dB, the comparator's offset and
-the noise. None of them moves a DC mean by more than a few hundredths of a percent, because the
+The first model met the transistors within 0.096% of full scale at typical and 0.24% at fast,
+but at slow the transistors read a weighted mean of 0.51827 (1.83% high) against the model's
+0.49952, 1.87% apart (development runs of the dc bench on the cells of 587489f). The model's
+block figures at slow were A2's settling (0.965 of the charge transferred, tau 1.08 us), INT1's
+retention (1.0003, a slowly growing state), INT2 at 36.6 dB, the comparator's offset and the
+noise. None of them moves a DC mean by more than a few hundredths of a percent, because the
 input and the reference pass the same path.
 
-A 40-cycle run of the slow dc deck with INT1's sampling plates saved (a development deck at
-the same cells) shows where the transistors part from the model. At the end of phase 2 the
-sampling plates hold 0.1973 to 0.1975 V against the 0.2002 V input, 1.4% short, and INT1's X1
-pair reads -2 to -23 mV, with a mean near -15 mV, while at the end of phase 1 the plates follow
-the DAC within 0.1 mV and X1 reads within 2 mV of zero. Charge from a phase-dependent X1 error of
-that size acts as an input offset of several millivolts, the order of the 7.3 mV that the
-transistors' 1.83% needs, while the short input sample moves the mean the other way. The model
-has no parameter for either, and no block deck measures them yet: the int1 bench runs with no
-input and toggles the feedback, so its X1 error averages out. A deck that drives INT1 with a DC
-input and prints the sampled input and X1 at the end of each phase would give the model both.
-No change to the model has been tried yet, so the row has no recorded attempt and stays in
-signoff/pending.
+A 40-cycle run of the slow dc deck with INT1's sampling plates saved showed INT1's X1 pair at
+-2 to -23 mV at the end of phase 2, near -15 mV on average, and within 2 mV of zero at the end
+of phase 1. Charge from an X1 error that differs between the phases acts as an input offset,
+and the transistors' 1.83% needs 7.3 mV of it. The int1 bench cannot show it, because it runs
+with no input and toggles the feedback, so its X1 error averages out.
+
+Fix: a block deck of its own, benches/int1_transfer.sp, drives the same INT1 slice with +1/2 of
+full scale and the feedback pattern a loop settles to there (1, 1, 1, 0), so input and feedback
+cancel over every four cycles, and fits what CF keeps a pattern. It reads INT1's input-referred
+error as 0.29, 6.60 and -0.68 mV at typical, slow and fast, and the model adds it to its input.
+With it the model's weighted mean is 0.50048, 0.51683 and 0.49808, against the transistors'
+0.50096, 0.51827 and 0.49760, so they agree within 0.048, 0.144 and 0.048% (development runs of
+the transfer deck on the cells of 587489f, the model on the dc bench's block figures). The same
+deck shows X1 4.1 mV apart between the phases at slow against 0.35 mV at typical. Why A1 leaves
+that difference at slow, whether its settling or the X1 switches' charge, was not traced.
