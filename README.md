@@ -22,45 +22,25 @@ away.
 
 ## Results
 
-Figures marked "587489f" come from the clean-clone CI run of that commit (`.ci/run` with an empty
-HOME), which ended SIGNOFF OPEN on both configurations: `signoff run` on signoff/lisdra.toml (the
-whole macro with INT1 as the merged extraction of its drawing, the other blocks as schematics
-with estimated wire loads) and on signoff/cds_integrator.toml. The commits after 587489f change
-only this file, the design notes, the design review table and the reasons written in
-signoff/pending. The real-number
-model and the decimator are not built yet. signoff/pending lists every row that is not met, with
-its best figure, and every part that is not built.
+doc/datasheet.md gives every row of the specification at each corner, from the clean-clone CI
+run of FINALCI (`.ci/run` with an empty HOME), which ended SIGNOFF_VERDICTS. signoff/lisdra.toml
+simulates the whole macro with INT1 as the merged extraction of its drawing and the other
+blocks as schematics with estimated wire loads, the real-number model, the decimator's benches
+and its flow; signoff/cds_integrator.toml signs off the drawn INT1. signoff/pending lists every
+row that is not met, with its best figure and the attempts behind it.
 
-Corners: typical is tt, 0.5 V, 1.2 V, 27 C; slow is ss, 0.45 V, 1.08 V, 0 C; fast is ff, 0.55 V,
-1.32 V, 70 C. Every bench first runs the trim search at 0.5 V and 27 C and holds the code it
-keeps (3, 10 and 1).
+OPEN_SUMMARY
 
-| row | limit | view | typical | slow | fast | state |
-|---|---|---|---|---|---|---|
-| dc_accuracy, +1/2 of full scale | <= 2% of FS | drawn INT1 | 0.0962% (587489f) | 1.8269% (587489f) | 0.2404% (587489f) | met |
-| dc_negative, -3/4 of full scale | <= 2% of FS | drawn INT1 | 0.1923% (587489f) | | | met |
-| wakeup | <= 16 cycles | drawn INT1 | 3 (587489f) | 2 (587489f) | not settled, common modes 30.2 and 25.9 mV from VINV (587489f) | open |
-| startup | <= 16 cycles | drawn INT1 | 3 (587489f) | 3 (587489f) | not settled, 16.6 and 13.6 mV at the end (587489f) | open |
-| power | <= 1.0 uW | drawn INT1 | 0.787 uW (587489f) | | | met |
-| powerdown | <= 20 nA | drawn INT1 | | | 5.90 nA (587489f) | met |
-| int1_gain | >= 60 dB | drawn INT1, merged extraction | 60.25 dB (587489f) | 41.96 dB (587489f) | 42.30 dB (587489f) | open |
-| int1_gain_mismatch, 10 samples | >= 60 dB | drawn INT1 | 20.0 to 53.2 dB (587489f) | | | open |
-| stability | >= 45 degrees | drawn INT1 | 90.64 (587489f) | 90.77 (587489f) | 90.84 (587489f) | met |
-| replica_current | <= 30% | schematic | 7.11% (code 3, 587489f) | 2.73% (code 10, 587489f) | 7.93% (code 1, 587489f) | met |
-| replica_mismatch, 10 samples | <= 30% | schematic | 6.3 to 8.0% (587489f) | | | met |
-| INT1 drawn: DRC, LVS, extraction | zero errors, match | layout | | | | met (587489f) |
-| sndr, model_agreement | | model | not built | | | open |
-| decimator rows | | | not built | | | open |
-
-The wakeup deck also prints each common-mode loop's shrink a cycle, against the plan's 2x
-(0.5): INT1 0.760 and INT2 0.941 at typical, 0.972 and 0.964 at slow (587489f), which
-signoff/pending holds. On the schematic of the cells of 13333cd (development runs) int1 read
-65.7, 50.3 and 38.0 dB, the wakeup deck closed in 3, 2 and 8 cycles and startup at fast in 9; the
-drawn INT1's extra wiring on X2 (0.42 pF a side) slows A2 and costs about 5 dB at typical. The
-comparator offset (3 sigma 7.4 to 8.4 mV over 10 samples) is from `make offsets` on the cells of
-486a39b. INT2's loaded gain at +-35 mV a side reads 34.50, 36.59 and 26.68 dB at typical, slow
-and fast with its 0.5 um PMOS (int2_gain deck, development runs of the cells of 19adc30).
-doc/crossings.md gives each block's shortest bench at the crossings of the ranges.
+Figures outside CI: the wakeup deck prints each common-mode loop's shrink a cycle, against the
+plan's 2x (0.5), and reads INT1 0.760 and INT2 0.941 at typical and 0.972 and 0.964 at slow
+(clean-clone CI of 587489f), which signoff/pending holds. On the schematic of the cells of
+13333cd (development runs) int1 read 65.7, 50.3 and 38.0 dB, the wakeup deck closed in 3, 2 and
+8 cycles and startup at fast in 9; the drawn INT1's extra wiring on X2 (0.42 pF a side) slows A2
+and costs about 5 dB at typical. The comparator offset (3 sigma 7.4 to 8.4 mV over 10 samples)
+is from `make offsets` on the cells of 486a39b. INT2's loaded gain at +-35 mV a side reads
+34.50, 36.59 and 26.68 dB at typical, slow and fast with its 0.5 um PMOS (int2_gain deck,
+development runs of the cells of 19adc30). doc/crossings.md gives each block's shortest bench at
+the crossings of the ranges.
 
 ## Commands
 
@@ -101,8 +81,8 @@ stands in signoff/pending. The plots use gnuplot and the layout picture KLayout'
 ## The model and the decimator
 
 model/lisdra.sv is the loop as difference equations in real-number SystemVerilog, one update a
-clock cycle. The model bench (benches/model.tcl) runs the int1, int2_gain, comparator offset and
-noise decks at its corner, turns their figures into the model's parameters
+clock cycle. The model bench (benches/model.tcl) runs the int1, int1_transfer, int2_gain,
+comparator offset and noise decks at its corner, turns their figures into the model's parameters
 (scripts/model_parameters.tcl), runs the model in Icarus on a -2 dBFS tone at bin 79 of 2^16
 samples and measures SNDR with scripts/sndr.tcl. The dc bench runs the same decks beside its
 conversion and the model on the same input and window. The noise is an estimate from .noise,
