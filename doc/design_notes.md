@@ -664,7 +664,16 @@ INT2 gain. Three slips were run at fast on development copies of the cells of 19
 - INT2's PMOS at 0.13 um instead of 0.5 um: INT2 at 20.86 dB and SNDR 67.13 dB, still met.
 - The bias inverter's PMOS typed 2 um wide instead of 20 um: VINV falls under the amplifiers'
   trip point, INT2 reads 17.30 dB and SNDR 65.33 dB. This is the planted fault
-  bias_pmos_narrow. Its margin is 0.67 dB at fast.
+  bias_pmos_narrow.
+
+In the clean-clone CI of 0ef4350, with INT1's input-referred error in the model, the fault read
+65.61 dB at fast and 70.60 dB at slow (INT2 36.51 dB there), and at typical the int2_gain deck
+stopped: with VINV that far under INT2's trip point its servo could not put the outputs at
+VINV +-35 mV, and the operating point went to NaN. The model bench then gave no value at
+typical, and signoff counts a row that errs at one corner as not caught, so the fault failed the
+faults check. It stays planted, listed in signoff/pending as a miss. A slip that lowers INT2's
+gain without moving its bias point, or an int2_gain deck whose servo holds at a displaced VINV,
+is the next step.
 
 ## Model agreement at the slow corner
 
