@@ -23,13 +23,21 @@ away.
 ## Results
 
 doc/datasheet.md gives every row of the specification at each corner, from the clean-clone CI
-run of FINALCI (`.ci/run` with an empty HOME), which ended SIGNOFF_VERDICTS. signoff/lisdra.toml
+run of 0ef4350 (`.ci/run` with an empty HOME), which ended SIGNOFF OPEN on cds_integrator and SIGNOFF FAIL on lisdra for one item outside the
+pending list: the model's planted fault, which the int2_gain deck stops on at typical instead of
+giving a low gain (design notes, the model's planted fault). The commit after it lists that fault
+in signoff/pending as a miss; the whole CI was not run again on it. signoff/lisdra.toml
 simulates the whole macro with INT1 as the merged extraction of its drawing and the other
 blocks as schematics with estimated wire loads, the real-number model, the decimator's benches
 and its flow; signoff/cds_integrator.toml signs off the drawn INT1. signoff/pending lists every
 row that is not met, with its best figure and the attempts behind it.
 
-OPEN_SUMMARY
+Met in that run: SNDR on the model at every corner (68.8 to 70.7 dB), dc_accuracy and the
+model's agreement with it at every corner, dc_negative, power, power-down, stability, the
+replica current and its mismatch, and every decimator row. Open, each with three recorded
+attempts or more in doc/design_notes.md: wake-up and start-up at fast, INT1's effective gain at
+slow and fast and over the mismatch samples (also cds_integrator's row), the booster's ripple
+and the common-mode shrink against the plan's budgets, and the crossings of int1 and wakeup.
 
 Figures outside CI: the wakeup deck prints each common-mode loop's shrink a cycle, against the
 plan's 2x (0.5), and reads INT1 0.760 and INT2 0.941 at typical and 0.972 and 0.964 at slow
@@ -122,29 +130,33 @@ decimator's interface and the area, and doc/trim.md the trim sequence.
 ## Run time
 
 On this machine's 8 cores, with both configurations running side by side (clean-clone CI of
-587489f):
+0ef4350; scripts/run_time.tcl read the run folders):
 
 | run | time |
 |---|---|
-| dc, 150 cycles, one corner | 34.3, 38.5 and 32.1 min wall at typical, slow and fast; 12.6 to 15.2 CPU-s a cycle |
-| dc_negative, typical | 34.5 min wall |
-| int1 in lisdra, two runs of 22 cycles and the probes, merged extraction | 8.9 to 11.0 min wall a corner |
-| int1 in lisdra, 10 mismatch samples | 9.0 to 9.7 min wall a sample, 93 min in all |
-| int1 in cds_integrator | 14.3 to 16.6 min wall a corner |
-| wakeup and startup, 32 cycles | 8.0 to 11.8 min wall a corner |
-| power, typical | 9.1 min wall |
-| trim bench, one corner or sample | 1.4 to 2.0 min wall |
-| trim search opening every deck | about 3 s |
+| dc, 150 cycles, one corner, with the model's block decks beside it | 41.9, 45.5 and 39.6 min wall at typical, slow and fast; the conversion alone 41.5, 45.2 and 39.3 ngspice CPU-min |
+| dc_negative, typical | 42.0 min wall, 41.7 ngspice CPU-min |
+| model, one corner: int1, int1_transfer, int2_gain, comparator offset and noise decks, then the model | 27.5, 29.6 and 26.1 min wall |
+| int1 in lisdra, two runs of 22 cycles and the probes, merged extraction | 9.5, 10.5 and 8.7 min wall |
+| int1 in lisdra, 10 mismatch samples | 9.4 to 10.3 min wall a sample, 99 min in all |
+| int1 in cds_integrator | 20.3, 21.3 and 20.2 min wall |
+| wakeup and startup, 32 cycles | 5.5 to 13.6 min wall a corner |
+| power, typical | 7.2 min wall |
+| trim bench, one corner or sample | 1.4 to 1.9 min wall, 17 min for the 10 samples |
+| decimator benches, flow | under 1 min and 3.3 min wall |
 | stability, powerdown | under 1 min each |
-| whole CI run, commit 325c4a4 | 56 min wall, 340 CPU-min |
+| planted faults (the model bench at three corners for bias_pmos_narrow, powerdown, decimator) | 28.6 min wall |
 | whole CI run, commit 587489f | 44.7 min wall, 298 CPU-min |
+| whole CI run, commit 0ef4350 | 88.8 min wall, 507 CPU-min |
 
-The per-run figures are wall times from the run folders' timestamps, with every bench of both
-configurations sharing the 8 cores, so each is an upper bound on its CPU time. The whole run's
-CPU time is the machine's user, nice and system time over the run, with nothing else running.
-The run misses the 30-minute and 200 CPU-minute aims. The dc decks set its length; their steps
-are held to 20 ns since 6506cf3 (design notes, whole-macro transients that stop), which costs
-about 4 to 11% more CPU a cycle. The run has not been timed on a 2-core machine.
+The per-run figures are wall times from the run folders' file times, with every bench of both
+configurations sharing the 8 cores, so each is an upper bound on its CPU time. ngspice prints
+its own CPU time only in the decks that ask for it (the conversions). The whole run's CPU time
+is the machine's user and system time over the run, with nothing else running. The run misses
+the 30-minute and 200 CPU-minute aims: the model's block decks, run in the model bench and again
+beside each dc conversion because benches share no results, and the model's planted fault, which
+runs the model bench at three corners once more, added to the dc decks that set its length
+before. The run has not been timed on a 2-core machine, where it would not fit in 120 minutes.
 
 ## Layout of the repository
 
