@@ -25,8 +25,8 @@ away.
 doc/datasheet.md gives every row of the specification at each corner, from the clean-clone CI
 run of 0ef4350 (`.ci/run` with an empty HOME), which ended SIGNOFF OPEN on cds_integrator and SIGNOFF FAIL on lisdra for one item outside the
 pending list: the model's planted fault, which the int2_gain deck stops on at typical instead of
-giving a low gain (design notes, the model's planted fault). The commit after it lists that fault
-in signoff/pending as a miss; the whole CI was not run again on it. signoff/lisdra.toml
+giving a low gain (design notes, the model's planted fault). Commit 74d50a6 lists that fault in
+signoff/pending as a miss; the whole CI was not run again on it or on the docs after it. signoff/lisdra.toml
 simulates the whole macro with INT1 as the merged extraction of its drawing and the other
 blocks as schematics with estimated wire loads, the real-number model, the decimator's benches
 and its flow; signoff/cds_integrator.toml signs off the drawn INT1. signoff/pending lists every
@@ -38,8 +38,9 @@ replica current and its mismatch, and every decimator row. Open, each with three
 attempts or more in doc/design_notes.md: wake-up and start-up at fast, INT1's effective gain at
 slow and fast and over the mismatch samples (also cds_integrator's row), the booster's ripple
 and the common-mode shrink against the plan's budgets, and the crossings of int1 and wakeup.
+The model's planted fault is open too, with no attempt yet.
 
-Figures outside CI: the wakeup deck prints each common-mode loop's shrink a cycle, against the
+Other figures: the wakeup deck prints each common-mode loop's shrink a cycle, against the
 plan's 2x (0.5), and reads INT1 0.760 and INT2 0.941 at typical and 0.972 and 0.964 at slow
 (clean-clone CI of 587489f), which signoff/pending holds. On the schematic of the cells of
 13333cd (development runs) int1 read 65.7, 50.3 and 38.0 dB, the wakeup deck closed in 3, 2 and
