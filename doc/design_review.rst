@@ -166,7 +166,7 @@ The later review of the drawn INT1 and the corners raised R20 to R34. The one bu
 Second review
 -------------
 
-A second reading of the plan raised four more cases.
+A second reading of the plan raised S1 to S4; S5 came from a run of the macro on a chip's wiring.
 
 .. list-table::
    :header-rows: 1
@@ -207,3 +207,8 @@ A second reading of the plan raised four more cases.
      - valid stays low until three full windows after reset release; reset is held until 16
        clocks after EN rises; the bench checks the first valid word.
      - run: decimator bench, case first_valid and every case's first strobe (README)
+   * - S5
+     - At ngspice's default reltol of 1e-3 a whole-modulator transient at the slow corner stopped
+       on "timestep too small", and no document named the sign-off's simulator options.
+     - The datasheet's Results and the README's Tools name them.
+     - documents only; no bench

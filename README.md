@@ -79,7 +79,8 @@ scripts/area_estimate.tcl the area of the blocks that are not drawn.
 
 ## Tools
 
-The project needs ngspice 45 with the kit's PSP models (OSDI), the IHP SG13G2 kit under $PDK_ROOT,
+The project needs ngspice 45 with the kit's PSP models (OSDI), which every bench runs with method =
+gear, reltol = 1e-4, trtol = 1 and rshunt = 1e12, the IHP SG13G2 kit under $PDK_ROOT,
 Magic with the kit's technology, tclsh with tcltest and tcllib, Icarus Verilog 13 for the model
 and the decimator's benches, OpenROAD-flow-scripts under $FLOW_HOME with Yosys, OpenROAD and
 OpenSTA for the decimator's flow, and `signoff`, the project's sign-off command. Only a last line
