@@ -79,7 +79,7 @@ scripts/area_estimate.tcl the area of the blocks that are not drawn.
 
 ## Tools
 
-The project needs ngspice 45 with the kit's PSP models (OSDI), which every bench runs with method =
+The project needs ngspice 45 with the kit's PSP models (OSDI), which every deck runs with method =
 gear, reltol = 1e-4, trtol = 1 and rshunt = 1e12, the IHP SG13G2 kit under $PDK_ROOT,
 Magic with the kit's technology, tclsh with tcltest and tcllib, Icarus Verilog 13 for the model
 and the decimator's benches, OpenROAD-flow-scripts under $FLOW_HOME with Yosys, OpenROAD and
@@ -150,6 +150,7 @@ On this machine's 8 cores, with both configurations running side by side (clean-
 | planted faults (the model bench at three corners for bias_pmos_narrow, powerdown, decimator) | 28.6 min wall |
 | whole CI run, commit 587489f | 44.7 min wall, 298 CPU-min |
 | whole CI run, commit 0ef4350 | 88.8 min wall, 507 CPU-min |
+| whole CI run, commit 2f03a43, on an 8-core machine slower per core | 149.3 min wall, 723 CPU-min; exited 2, because dc and dc_negative at typical were still running after 60 minutes and wakeup at typical after 20 minutes |
 
 The per-run figures are wall times from the run folders' file times, with every bench of both
 configurations sharing the 8 cores, so each is an upper bound on its CPU time. ngspice prints

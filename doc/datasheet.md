@@ -46,8 +46,9 @@ doc/crossings.md.
 
 Every figure below comes from the clean-clone CI run of 0ef4350 (`.ci/run` with an empty HOME).
 Every ngspice deck behind them ran with method = gear, reltol = 1e-4, trtol = 1 and rshunt =
-1e12; at ngspice's default reltol of 1e-3, a whole-modulator transient at the slow corner stopped
-on "timestep too small".
+1e12. At ngspice's default reltol of 1e-3, a whole-modulator transient at the slow corner stopped
+on "timestep too small". That deck wires the macro as a chip would, with a +0.2 V DC input and
+trim code 10, and it is not in this repository.
 "Transistors" means the whole macro or a slice of it in ngspice, with INT1 as the merged
 extraction of its drawing and the other blocks as schematics with estimated wire loads; "model"
 means the real-number model; "logic" the decimator in Icarus Verilog; "routed block" the
