@@ -151,6 +151,7 @@ On this machine's 8 cores, with both configurations running side by side (clean-
 | whole CI run, commit 587489f | 44.7 min wall, 298 CPU-min |
 | whole CI run, commit 0ef4350 | 88.8 min wall, 507 CPU-min |
 | whole CI run, commit 2f03a43, on an 8-core machine slower per core | 149.3 min wall, 723 CPU-min; exited 2, because dc and dc_negative at typical were still running after 60 minutes and wakeup at typical after 20 minutes |
+| whole CI run, commit a42ca5b | 77.6 min wall, 448 CPU-min; exited 0, with lisdra and cds_integrator at SIGNOFF OPEN |
 
 The per-run figures are wall times from the run folders' file times, with every bench of both
 configurations sharing the 8 cores, so each is an upper bound on its CPU time. ngspice prints
